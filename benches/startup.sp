@@ -1,0 +1,52 @@
+* Legook transmitter start-up after the RF supply ramp
+.include $ROOT/spice/legook_tx.spice
+
+Xdut rf_in rf_out data_in code4 code3 code2 code1 code0 clk thp thn cmp_out vcc vddl 0 legook_tx
+
+* SUPPLIES, vddl first, then vcc from 0 V in 100 ns
+Vvcc vcc_src 0 pwl(0 0 10n 0 110n {vdd})
+Rvcc vcc_src vcc 0.5
+Vvddl vddl 0 {vddl}
+
+* NO CARRIER, 50 ohm at both RF ports
+Rrf rf_in 0 50
+Rload rf_out 0 50
+
+* DATA HIGH, FULL-SCALE CODE
+Vdata data_src 0 {vddl}
+Rdata data_src data_in 50
+Vcode code_src 0 {vddl}
+Rcode4 code_src code4 1k
+Rcode3 code_src code3 1k
+Rcode2 code_src code2 1k
+Rcode1 code_src code1 1k
+Rcode0 code_src code0 1k
+
+* COMPARATOR IDLE
+Vclk clk_src 0 0
+Rclk clk_src clk 50
+Vth th_src 0 0.6
+Rthp th_src thp 1k
+Rthn th_src thn 1k
+
+.options method=gear reltol=1e-4 rshunt=1e10
+.control
+set filetype=binary
+* the stress figures read every device terminal, so every node is kept
+save all @q.xdut.xcell1.xq1.qnpn13g2[ic] @q.xdut.xcell2.xq1.qnpn13g2[ic] @q.xdut.xcell3.xq1.qnpn13g2[ic] @q.xdut.xcell4.xq1.qnpn13g2[ic]
+tran 0.2n 1u 0 1n
+write startup.raw
+
+* CE current of the four cells: 32 times the DAC output by the replica ratio
+let ice = @q.xdut.xcell1.xq1.qnpn13g2[ic] + @q.xdut.xcell2.xq1.qnpn13g2[ic] + @q.xdut.xcell3.xq1.qnpn13g2[ic] + @q.xdut.xcell4.xq1.qnpn13g2[ic]
+let late = time ge 900e-9
+let ice_final = mean(ice * late) / mean(late)
+let outside = abs(ice - ice_final) gt 0.02 * abs(ice_final)
+let settle_ns = (vecmax(time * outside) - 110e-9) * 1e9
+if settle_ns lt 0
+  let settle_ns = 0
+end
+let ice_ma = ice_final * 1e3
+print settle_ns ice_ma
+.endc
+.end

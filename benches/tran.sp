@@ -1,0 +1,46 @@
+* Legook transmitter, data pattern at full-scale code
+.include $ROOT/spice/legook_tx.spice
+
+Xdut rf_in rf_out data_in code4 code3 code2 code1 code0 clk thp thn cmp_out vcc vddl 0 legook_tx
+
+* SUPPLIES
+Vvcc vcc 0 {vdd}
+Vvddl vddl 0 {vddl}
+
+* CARRIER, -3 dBm available from 50 ohm
+Vrf rf_src 0 dc 0 sin(0 0.4467 60e9)
+Rrf rf_src rf_in 50
+Rload rf_out 0 50
+
+* DATA, 2 ns ON preamble for the bias to settle under drive, then 0000 1111 0100 1101
+* at 4 Gb/s with 30 ps edges
+Vdata data_src 0 pwl(0p {vddl} 2000p {vddl} 2030p 0 3000p 0 3030p {vddl} 4000p {vddl} 4030p 0 4250p 0 4280p {vddl}
++ 4500p {vddl} 4530p 0 5000p 0 5030p {vddl} 5500p {vddl} 5530p 0 5750p 0 5780p {vddl})
+Rdata data_src data_in 50
+
+* FULL-SCALE CODE
+Vcode code_src 0 {vddl}
+Rcode4 code_src code4 1k
+Rcode3 code_src code3 1k
+Rcode2 code_src code2 1k
+Rcode1 code_src code1 1k
+Rcode0 code_src code0 1k
+
+* COMPARATOR IDLE, clock low
+Vclk clk_src 0 0
+Rclk clk_src clk 50
+Vth th_src 0 0.6
+Rthp th_src thp 1k
+Rthn th_src thn 1k
+
+.options method=gear reltol=1e-4 rshunt=1e10
+.control
+set filetype=binary
+* the stress figures read every device terminal, so every node is kept; the
+* device currents give the power into the cells and the current of the vcb rail
+save all @c.xdut.xcell1.xc1.c1[i] @c.xdut.xcell2.xc1.c1[i] @c.xdut.xcell3.xc1.c1[i] @c.xdut.xcell4.xc1.c1[i]
+save @q.xdut.xbias.xqfcb1.qnpn13g2[ie] @q.xdut.xbias.xqfcb2.qnpn13g2[ie]
+tran 0.4p 7.2n 0 0.4p
+write tran.raw
+.endc
+.end

@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed twice before circuit work, by readers who had only the
+specification and the plan. Each finding below comes with the case that fails,
+its severity, the fix now in the design (or why there is none), and the run in
+this project that covers it. The second round (S1 to S4) was found by reading
+alone; each case was then checked with the shortest simulation that shows it.
+
+First round
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A driver at 6 mA and 1.3 V Vce, fed through an rppd collector resistor,
+       delivers about 1.2 dBm into the four cells at ss_hot after a 1.4 dB
+       interstage, so the ON output falls to about 4 dBm.
+     - Serious (pout_on)
+     - The driver collector rail ``vcc_drv`` comes from an npn follower. The
+       simulated cascode gain turned out far higher than the plan assumed, so
+       the driver is one Nx 8 device at the cells' current density with a
+       50 ohm series base resistor, and the chain sits near 1 dB compression
+       at full scale (see S3).
+     - ``tran`` prints ``pout_on_dbm`` at every corner. The power into the
+       cells is printed by the ``tran`` bench as ``pin_cells_dbm``.
+   * - R2
+     - A 2 Vbe shunt stack on ``vcb`` cannot source the 4 to 5 pC that each ON
+       edge takes from it, so ``vcb`` sags and the CE devices saturate.
+     - Serious (pout_on, function, rise)
+     - ``vcb`` comes from an npn follower on ``vcc`` with a decoupled base
+       reference, a bleed, and 1.9 pF of local decoupling in every cell.
+     - ``tran`` prints ``vcb_droop_mv`` (own row, 50 mV at most).
+   * - R3
+     - A StrongARM with two input pairs trips where the detector difference
+       equals the threshold difference scaled by the ratio of overdrives, and
+       the detector common mode drifts by 0.14 V over temperature, so the trip
+       lands 2.3 dB low at ss_cold.
+     - Serious (cal rows)
+     - Switched-capacitor subtraction ahead of one input pair.
+     - ``comparator`` prints ``offset_mv`` and ``trip_error_db`` at every
+       corner.
+   * - R4
+     - The calibration budget left out the detector replica offset, the model
+       error at the chosen code and the reference spread, so the worst case
+       reaches 1.9 to 2.2 dB.
+     - Serious (cal rows)
+     - Threshold half a step above 3 dBm, four diode instances a side, and the
+       terms budgeted one by one in the architecture.
+     - Later part: the ``model`` bench and the mismatch rows.
+   * - R5
+     - lv DAC sinks hung directly below an hv PMOS diode on ``vcc`` sit at 1.4
+       to 1.8 V.
+     - Serious (cannot be built)
+     - hv NMOS cascodes above the lv sinks, gated near 1 V.
+     - ``tran`` and ``startup`` print ``lv_max_v`` (own row, 1.32 V at most).
+   * - R6
+     - vlnggen reorders the SAR's scalar ports, so d_cosim can wire ``cmp`` to
+       ``clk``, and the default 1 ns bridge delays skew the decision.
+     - Moderate (model rows)
+     - A wrapper with one input and one output vector, short bridge delays.
+     - Later part: the SAR and its co-simulation deck.
+   * - R7
+     - The power budget counted ``vcc`` only and left out the rise of the cell
+       current under drive.
+     - Serious (pdc)
+     - Power table per branch and supply.
+     - ``tran`` prints ``pdc_mw`` split into ``pdc_vcc_mw`` and
+       ``pdc_vddl_mw``, and ``pcb_mw`` for the ``vcb`` rail.
+   * - R8
+     - Calibration with the data held high trims the CE devices about 9 K hot.
+     - Moderate (cal rows)
+     - ``tran`` starts from the ON operating point.
+     - Later part: ``make thermal``.
+   * - R9
+     - The CPU budget left out most model runs and the layout configuration.
+     - Serious (CI limit)
+     - One ngspice process a corner in the model bench.
+     - Later part: CI times recorded in the README.

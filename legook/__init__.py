@@ -1,0 +1,1 @@
+"""Measurements of the Legook transmitter benches."""

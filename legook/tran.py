@@ -1,0 +1,148 @@
+"""Figures of the whole-transmitter transient bench."""
+
+import argparse
+import os
+import sys
+
+import numpy as np
+
+from . import envelope as env
+from .raw import read_raw, vector, RawError
+from . import stress
+from .netlist import read_deck
+from .report import report
+
+CARRIER_HZ = 60e9
+
+
+def sent_bits(t, data, first_bit_s, bit_s, count):
+    high = np.max(data)
+    if high <= 0:
+        raise env.MeasureError("the data input never rises")
+    return [int(np.interp(first_bit_s + (k + 0.5) * bit_s, t, data) > 0.5 * high) for k in range(count)]
+
+
+def measure(plot, deck_text, first_bit_s, bit_s, count, pin_dbm):
+    t = vector(plot, "time")
+    out = vector(plot, "v(rf_out)")
+    data = vector(plot, "v(data_in)")
+    bits = sent_bits(t, data, first_bit_s, bit_s, count)
+    if 1 not in bits or 0 not in bits:
+        raise env.MeasureError("the pattern needs both ones and zeros")
+
+    t_env, amp = env.envelope(t, out, CARRIER_HZ)
+
+    # settled levels: the ON preamble and the middle of the longest runs
+    on = env.level(t_env, amp, first_bit_s - 0.3e-9, first_bit_s - 0.05e-9)
+    runs = _runs(bits)
+    zero_run = max((r for r in runs if r[2] == 0), key=lambda r: r[1] - r[0])
+    one_run = max((r for r in runs if r[2] == 1), key=lambda r: r[1] - r[0])
+
+    # the chain delays the envelope by a few bits, so the level windows follow the
+    # first OFF edge, found against half the ON level
+    fall_start = first_bit_s + zero_run[0] * bit_s
+    rise_start = first_bit_s + one_run[0] * bit_s
+    first_off = env.crossing(t_env, amp, 0.5 * on, fall_start, fall_start + 2e-9, rising=False)
+    if first_off is None:
+        raise env.MeasureError("the envelope never turns off")
+    delay = first_off - fall_start
+    off = env.level(t_env, amp, first_bit_s + (zero_run[1] - 1.5) * bit_s + delay,
+                    first_bit_s + zero_run[1] * bit_s + delay)
+    on_run = env.level(t_env, amp, first_bit_s + (one_run[1] - 1.5) * bit_s + delay,
+                       first_bit_s + one_run[1] * bit_s + delay)
+
+    figures = {}
+    figures["pout_on_dbm"] = env.power_dbm(on)
+    figures["pout_run_dbm"] = env.power_dbm(on_run)
+    figures["on_off_db"] = 20 * np.log10(on / max(off, 1e-12))
+
+    # edges into the long runs, within one run length after the delay
+    span = 4 * bit_s + delay
+    fall = env.transition(t_env, amp, off, on, fall_start, fall_start + span, rising=False)
+    rise = env.transition(t_env, amp, off, on_run, rise_start, rise_start + span, rising=True)
+    if fall is None or rise is None:
+        raise env.MeasureError("an envelope edge does not cross 10 and 90 %")
+    figures["rise_ps"] = rise * 1e12
+    figures["fall_ps"] = fall * 1e12
+
+    # bit decisions half-way between the levels, sampled at the eye centre: the
+    # mean of the OFF-edge and ON-edge latencies, as a receiver's clock recovery would
+    threshold = 0.5 * (on + off)
+    latencies = []
+    for start, rising in ((fall_start, False), (rise_start, True)):
+        data_edge = env.crossing(t, data, 0.5 * np.max(data), start - 0.1e-9, start + bit_s, rising)
+        out_edge = env.crossing(t_env, amp, threshold, start, start + 2e-9, rising)
+        latencies.append(None if data_edge is None or out_edge is None else out_edge - data_edge)
+    if None in latencies:
+        raise env.MeasureError("the envelope does not follow a long run of the data")
+    latency = 0.5 * (latencies[0] + latencies[1])
+    figures["latency_ps"] = latency * 1e12
+    figures["pulse_shrink_ps"] = (latencies[1] - latencies[0]) * 1e12
+    figures["bit_errors"] = env.bit_errors(t_env, amp, bits, first_bit_s, bit_s, latency, threshold)
+
+    # DC power in the ON preamble
+    window = (t >= first_bit_s - 0.5e-9) & (t <= first_bit_s - 0.05e-9)
+    p_vcc = float(np.mean(vector(plot, "v(vcc)")[window] * -vector(plot, "i(vvcc)")[window]))
+    p_vddl = float(np.mean(vector(plot, "v(vddl)")[window] * -vector(plot, "i(vvddl)")[window]))
+    pdc = p_vcc + p_vddl
+    figures["pdc_mw"] = pdc * 1e3
+    figures["pdc_vcc_mw"] = p_vcc * 1e3
+    figures["pdc_vddl_mw"] = p_vddl * 1e3
+    pout = on**2 / 100.0
+    figures["pae_pct"] = 100 * (pout - 1e-3 * 10 ** (pin_dbm / 10)) / pdc
+
+    # power into the four cells through their input MIMs
+    cell_current = sum(vector(plot, f"@c.xdut.xcell{k}.xc1.c1[i]") for k in range(1, 5))
+    p_cells = float(np.mean(vector(plot, "v(xdut.dout)")[window] * cell_current[window]))
+    figures["pin_cells_dbm"] = 10 * np.log10(max(p_cells, 1e-15) / 1e-3)
+
+    # common-base rail under the pattern, from its two followers
+    vcb = vector(plot, "v(xdut.vcb)")
+    follower = -(vector(plot, "@q.xdut.xbias.xqfcb1.qnpn13g2[ie]") + vector(plot, "@q.xdut.xbias.xqfcb2.qnpn13g2[ie]"))
+    quiet = float(np.mean(vcb[window]))
+    busy = t >= first_bit_s
+    figures["vcb_v"] = quiet
+    figures["vcb_droop_mv"] = (quiet - float(np.min(vcb[busy]))) * 1e3
+    figures["vcb_avg_ma"] = _time_mean(t[busy], follower[busy]) * 1e3
+    figures["pcb_mw"] = _time_mean(t[busy], (vcb * follower)[busy]) * 1e3
+
+    figures.update(stress.figures(deck_text, plot))
+    return figures
+
+
+def _time_mean(t, y):
+    return float(np.trapezoid(y, t) / (t[-1] - t[0]))
+
+
+def _runs(bits):
+    runs = []
+    start = 0
+    for k in range(1, len(bits) + 1):
+        if k == len(bits) or bits[k] != bits[start]:
+            runs.append((start, k, bits[start]))
+            start = k
+    return runs
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--raw", default="tran.raw")
+    parser.add_argument("--deck", default="run.sp")
+    parser.add_argument("--first-bit-ns", type=float, required=True)
+    parser.add_argument("--bit-ps", type=float, required=True)
+    parser.add_argument("--bits", type=int, required=True)
+    parser.add_argument("--pin-dbm", type=float, required=True)
+    args = parser.parse_args(argv)
+    def compute():
+        plots = read_raw(os.path.join(args.dir, args.raw))
+        deck = read_deck(os.path.join(args.dir, args.deck))
+        plot = [p for name, p in plots if "transient" in name.lower()]
+        if not plot:
+            raise RawError("no transient plot in the raw file")
+        return measure(plot[-1], deck, args.first_bit_ns * 1e-9, args.bit_ps * 1e-12, args.bits, args.pin_dbm)
+
+    return report("tran", compute)
+
+if __name__ == "__main__":
+    sys.exit(main())

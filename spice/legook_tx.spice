@@ -1,0 +1,41 @@
+* Legook transmitter top level
+.include $ROOT/spice/legook_coil.spice
+
+.subckt legook_tx rf_in rf_out data code4 code3 code2 code1 code0 clk thp thn cmp_out vcc vddl gnd
+
+* INPUT MATCH
+Xlin rf_in din legook_coil l=65p
+
+* DRIVER AND INTERSTAGE
+Xdriver din dout vb_drv vcc_drv gnd legook_driver
+Xlmid dout vcc_drv legook_coil l=500p
+Xcmid dout gnd cap_cmim w=12.5e-6 l=12.5e-6 m=1
+* de-Qs the interstage, which keeps mu above 1 below the band
+Xrmid dout vcc_drv gnd rppd w=1e-6 l=1.11e-6 m=1 b=0
+
+* POWER CELLS
+Xcell1 dout col vb_pa vcb sw_n vcc gnd legook_pa_cell
+Xcell2 dout col vb_pa vcb sw_n vcc gnd legook_pa_cell
+Xcell3 dout col vb_pa vcb sw_n vcc gnd legook_pa_cell
+Xcell4 dout col vb_pa vcb sw_n vcc gnd legook_pa_cell
+
+* OUTPUT MATCH
+Xlout col vcc legook_coil l=100p
+Xcout col rf_out cap_cmim w=26e-6 l=26e-6 m=1
+
+* MODULATOR
+Xmoddrv data sw_n vddl vcc gnd legook_moddrv
+
+* BIAS AND TRIM
+Xbias i_trim vb_pa vb_drv vcc_drv vcb vcc gnd legook_bias
+Xdac code4 code3 code2 code1 code0 i_trim i_det vddl vcc gnd legook_dac
+
+* DETECTOR AND COMPARATOR
+Xdetector rf_out det rep i_det vcc gnd legook_detector
+Xcomparator rep det thp thn clk cmp_out vddl gnd legook_comparator
+
+* SUPPLY DECOUPLING
+Xdecvcc1 vcc gnd cap_cmim w=60e-6 l=60e-6 m=1
+Xdecvcc2 vcc gnd cap_cmim w=60e-6 l=60e-6 m=1
+Xdecvddl vddl gnd cap_cmim w=40e-6 l=40e-6 m=1
+.ends legook_tx

@@ -1,0 +1,89 @@
+import numpy as np
+import pytest
+
+from legook import tran
+
+BITS = [int(c) for c in "0000111101001101"]
+FIRST, BIT = 1e-9, 250e-12
+DECK = "* one device\nXQ1 vcc data_in 0 0 npn13G2 Nx=1\n.end\n"
+
+
+def synthetic(latency=150e-12, on=0.8, off=0.02, edge=60e-12, invert=False):
+    t = np.arange(0, 5.5e-9, 0.4e-12)
+    level = np.ones_like(t)
+    data = np.ones_like(t)
+    for number, bit in enumerate(BITS):
+        start = FIRST + number * BIT
+        data[t >= start] = bit
+        level[t >= start + latency] = (1 - bit) if invert else bit
+    # finite edges on the envelope
+    kernel = max(1, int(edge / 0.4e-12))
+    level = np.convolve(level, np.ones(kernel) / kernel, mode="same")
+    level[: kernel] = 1 - invert
+    amplitude = off + (on - off) * level
+    rf = amplitude * np.sin(2 * np.pi * 60e9 * t)
+    n = t.size
+    return {
+        "time": t,
+        "v(rf_out)": rf,
+        "v(data_in)": 1.2 * data,
+        "v(vcc)": np.full(n, 2.5),
+        "i(vvcc)": np.full(n, -0.040),
+        "v(vddl)": np.full(n, 1.2),
+        "i(vvddl)": np.full(n, -0.004),
+        "v(xdut.vcb)": np.where((t > 2e-9) & (t < 2.1e-9), 1.32, 1.35),
+        "v(xdut.dout)": 0.5 * np.sin(2 * np.pi * 60e9 * t),
+        "@c.xdut.xcell1.xc1.c1[i]": 0.004 * np.sin(2 * np.pi * 60e9 * t),
+        "@c.xdut.xcell2.xc1.c1[i]": 0.004 * np.sin(2 * np.pi * 60e9 * t),
+        "@c.xdut.xcell3.xc1.c1[i]": 0.004 * np.sin(2 * np.pi * 60e9 * t),
+        "@c.xdut.xcell4.xc1.c1[i]": 0.004 * np.cos(2 * np.pi * 60e9 * t),
+        "@q.xdut.xbias.xqfcb1.qnpn13g2[ie]": np.full(n, -0.003),
+        "@q.xdut.xbias.xqfcb2.qnpn13g2[ie]": np.where(t > 1e-9, -0.002, -0.001),
+    }
+
+
+def test_known_record():
+    figures = tran.measure(synthetic(), DECK, FIRST, BIT, len(BITS), -3.0)
+    assert figures["pout_on_dbm"] == pytest.approx(10 * np.log10(0.64 / 100 / 1e-3), abs=0.05)
+    assert figures["on_off_db"] == pytest.approx(20 * np.log10(40), abs=0.5)
+    assert figures["bit_errors"] == 0
+    assert figures["latency_ps"] == pytest.approx(150, abs=10)
+    assert figures["rise_ps"] == pytest.approx(48, abs=8)
+    assert figures["fall_ps"] == pytest.approx(48, abs=8)
+    assert figures["pdc_mw"] == pytest.approx(2.5 * 40 + 1.2 * 4)
+    assert figures["vcb_droop_mv"] == pytest.approx(30, abs=0.5)
+    # three in-phase cells take 0.5 V x 12 mA / 2; the fourth, in quadrature, takes none
+    assert figures["pin_cells_dbm"] == pytest.approx(10 * np.log10(3.0), abs=0.05)
+    assert figures["vcb_avg_ma"] == pytest.approx(5.0, abs=0.01)
+    assert figures["pcb_mw"] == pytest.approx(1.35 * 5.0, abs=0.05)
+    assert figures["vce_other_max_v"] == pytest.approx(2.5)
+    assert figures["vcb_other_max_v"] == pytest.approx(2.5)
+
+
+def test_slow_rise_and_fast_fall_are_not_swapped():
+    record = synthetic(edge=20e-12)
+    t = record["time"]
+    # stretch the rise into the 1111 run only
+    start = FIRST + 4 * BIT + 150e-12
+    amplitude = 0.02 + 0.78 * np.clip((t - start) / 150e-12, 0, 1)
+    window = (t >= start - 50e-12) & (t < FIRST + 8 * BIT)
+    record["v(rf_out)"][window] = (amplitude * np.sin(2 * np.pi * 60e9 * t))[window]
+    figures = tran.measure(record, DECK, FIRST, BIT, len(BITS), -3.0)
+    assert figures["rise_ps"] == pytest.approx(120, abs=8)
+    assert figures["fall_ps"] < 40
+
+
+def test_inverted_output_gives_bit_errors():
+    figures_or_error = None
+    try:
+        figures_or_error = tran.measure(synthetic(invert=True), DECK, FIRST, BIT, len(BITS), -3.0)
+    except ValueError:
+        return
+    assert figures_or_error["bit_errors"] > 0
+
+
+def test_missing_output_fails():
+    record = synthetic()
+    del record["v(rf_out)"]
+    with pytest.raises(ValueError):
+        tran.measure(record, DECK, FIRST, BIT, len(BITS), -3.0)
