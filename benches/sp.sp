@@ -28,6 +28,7 @@ Vth th_src 0 0.6
 Rthp th_src thp 1k
 Rthn th_src thn 1k
 
+.include $ROOT/benches/tx_options.inc
 .control
 sp lin 110 1e9 110e9
 let Rbase = 50

@@ -29,7 +29,7 @@ Vth th_src 0 0.6
 Rthp th_src thp 1k
 Rthn th_src thn 1k
 
-.options method=gear reltol=1e-4 rshunt=1e10
+.include $ROOT/benches/tx_options.inc
 .control
 set filetype=binary
 save v(rf_out)

@@ -84,3 +84,54 @@ First round
      - Serious (CI limit)
      - One ngspice process a corner in the model bench.
      - Later part: CI times recorded in the README.
+
+Second round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The StrongARM output returns to its idle level when the latch resets,
+       but the search reads ``cmp`` at the next rising clock edge, 5 ns later,
+       so every decision reads the idle level and the search ends at code 0 or
+       31. No bench joined the two real circuits.
+     - Serious (cal rows)
+     - SR_FIX
+     - ``comparator`` samples the transistor output just before each rising
+       clock edge, as the search will.
+   * - S2
+     - An npn follower cannot make 1.7 V on ``vcb`` at ss_cold (2.4 V less a
+       0.93 V Vbe), and an hv inverter chain on what remains is too slow for
+       250 ps bits.
+     - Serious (function, rise)
+     - ``vcb`` is regulated at 1.36 V at every corner. The modulator chain runs
+       on ``vcc``, where the hv devices are fast, and each cell boosts its ON
+       edge with an hv NMOS from ``vcb`` gated from ``vcc``. We kept CMOS
+       switching rather than HBT drivers because the CB base must be pulled to
+       ground in the OFF state.
+     - ``tran`` at every corner: ``bit_errors``, ``rise_ps``, ``vcb_droop_mv``.
+   * - S3
+     - With a fixed driver bias and the cells in compression, the lowest code
+       cannot bring the output down to 1.5 dBm at the strongest corner, so the
+       search stops at code 0 above target.
+     - Serious (cal rows)
+     - The driver bias now follows the code. The case still holds: the
+       lowest code gives TRIM_TT dBm at tt and TRIM_FF dBm at ff_cold, because
+       the chain gain spreads by about 10 dB from ss_hot to ff_cold. Open.
+     - ``trim`` prints ``pout_code0_dbm`` (own row ``trim_range``, 1.5 dBm at
+       most), listed in ``signoff/pending``.
+   * - S4
+     - Switching the sampling capacitors from ``thp``/``thn`` to ``rep``/``det``
+       moves the input pair's common mode by the difference of their means, so
+       a threshold such as 0.22 V and 0 V overstresses or misbiases the pair.
+     - Moderate (cal rows, lv stress)
+     - CM_FIX
+     - ``comparator`` prints the offset and ``lv_max_v`` at both ends of the
+       threshold common-mode range at every corner.
