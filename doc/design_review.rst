@@ -103,7 +103,9 @@ Second round
        so every decision reads the idle level and the search ends at code 0 or
        31. No bench joined the two real circuits.
      - Serious (cal rows)
-     - SR_FIX
+     - A set-reset latch after the StrongARM takes each decision shortly
+       after the rising clock edge and holds it through the precharge until
+       the next decision.
      - ``comparator`` samples the transistor output just before each rising
        clock edge, as the search will.
    * - S2
@@ -123,7 +125,7 @@ Second round
        search stops at code 0 above target.
      - Serious (cal rows)
      - The driver bias now follows the code. The case still holds: the
-       lowest code gives TRIM_TT dBm at tt and TRIM_FF dBm at ff_cold, because
+       lowest code gives 2.6 dBm at tt and 9.3 dBm at ff_cold, because
        the chain gain spreads by about 10 dB from ss_hot to ff_cold. Open.
      - ``trim`` prints ``pout_code0_dbm`` (own row ``trim_range``, 1.5 dBm at
        most), listed in ``signoff/pending``.
@@ -132,6 +134,11 @@ Second round
        moves the input pair's common mode by the difference of their means, so
        a threshold such as 0.22 V and 0 V overstresses or misbiases the pair.
      - Moderate (cal rows, lv stress)
-     - CM_FIX
-     - ``comparator`` prints the offset and ``lv_max_v`` at both ends of the
-       threshold common-mode range at every corner.
+     - Both gates of the input pair are reset to a filtered copy of ``thn``
+       while the top plates sample ``thp`` and ``thn``, then the top plates
+       swap to ``rep`` and ``det``. The gate difference follows
+       ``(rep - det) - (thp - thn)`` and the common mode follows the detector.
+       ``thp`` and ``thn`` are specified from 0.1 to 1.0 V.
+     - ``comparator`` prints ``offset_mv`` and ``lv_max_v`` at every corner
+       at a 0.65 V threshold common mode. The runs at both ends of the range
+       are not built yet and stand in ``signoff/pending``.
