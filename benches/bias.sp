@@ -16,10 +16,10 @@ Rtrim vcc i_trim 1meg
 Xdut i_trim vb_pa vb_drv vcc_drv vcb vcc_dut 0 legook_bias
 
 * POWER CELL CE DEVICES
-XRc1 vb_pa bc1 0 rppd w=1u l=1.664u m=1 b=0
-XRc2 vb_pa bc2 0 rppd w=1u l=1.664u m=1 b=0
-XRc3 vb_pa bc3 0 rppd w=1u l=1.664u m=1 b=0
-XRc4 vb_pa bc4 0 rppd w=1u l=1.664u m=1 b=0
+XRc1 vb_pa bc1 0 rppd w=2u l=1.65u m=1 b=0
+XRc2 vb_pa bc2 0 rppd w=2u l=1.65u m=1 b=0
+XRc3 vb_pa bc3 0 rppd w=2u l=1.65u m=1 b=0
+XRc4 vb_pa bc4 0 rppd w=2u l=1.65u m=1 b=0
 XQc1 cc1 bc1 0 0 npn13G2 Nx=8
 XQc2 cc2 bc2 0 0 npn13G2 Nx=8
 XQc3 cc3 bc3 0 0 npn13G2 Nx=8
@@ -31,8 +31,8 @@ Rc4 cc4 col 2
 Vcol col 0 0.45
 
 * DRIVER DEVICES, COLLECTORS ON VCC_DRV THROUGH THE CHOKE
-XRd1 vb_drv bd1 0 rppd w=1u l=1.664u m=1 b=0
-XRd2 vb_drv bd2 0 rppd w=1u l=1.664u m=1 b=0
+XRd1 vb_drv bd1 0 rppd w=2u l=1.65u m=1 b=0
+XRd2 vb_drv bd2 0 rppd w=2u l=1.65u m=1 b=0
 XQd1 cd1 bd1 0 0 npn13G2 Nx=8
 XQd2 cd2 bd2 0 0 npn13G2 Nx=8
 Rd1 cd1 choke 1.5
