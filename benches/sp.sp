@@ -1,7 +1,5 @@
 * Legook transmitter, S-parameters with the data held high and low
-.include $ROOT/spice/legook_tx.spice
-
-Xdut rf_in rf_out data_in code4 code3 code2 code1 code0 clk thp thn cmp_out vcc vddl 0 legook_tx
+.include $ROOT/benches/tx_bench.inc
 
 * SUPPLIES
 Vvcc vcc 0 {vdd}
@@ -15,18 +13,6 @@ V2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 Vdata data_src 0 {vddl}
 Rdata data_src data_in 50
 Vcode code_src 0 {vddl}
-Rcode4 code_src code4 1k
-Rcode3 code_src code3 1k
-Rcode2 code_src code2 1k
-Rcode1 code_src code1 1k
-Rcode0 code_src code0 1k
-
-* COMPARATOR IDLE
-Vclk clk_src 0 0
-Rclk clk_src clk 50
-Vth th_src 0 0.6
-Rthp th_src thp 1k
-Rthn th_src thn 1k
 
 .include $ROOT/benches/tx_options.inc
 .control
