@@ -40,3 +40,50 @@ test: netlist
 
 clean:
 	rm -rf build
+
+# crossed corners of the short benches, outside CI; append tran to CROSSED_BENCHES for the long run
+CROSSED_CORNERS ?= ss_cold_high,ff_hot_low,tt_passives_slow,tt_passives_fast,ss_hot_passives_fast,ff_cold_passives_slow
+CROSSED_BENCHES ?= sp detector detector_offset dac_codes startup comparator_cm loops moddrv trim
+CROSSED_OUT ?= build/crossed
+
+.PHONY: crossed
+crossed: netlist layout extracted
+	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 2 --out $(CROSSED_OUT)
+
+# drawn core: the kit's PCells, then Magic's script
+.PHONY: layout layout-png extracted
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/legook_core.gds
+
+build/layout/legook_core.gds: layout/legook_core.tcl layout/kit_cells.py
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/legook_core.tcl $@ < /dev/null
+	@test -s $@
+
+# the simulated netlist: Magic's extraction with each MOS's fingers joined again,
+# because the benches run ten times slower on one device a finger
+extracted: build/extracted/legook_core_merged.spice
+
+build/extracted/legook_core_merged.spice: build/layout/legook_core.gds build/xschem/legook_core.spice legook/fingers.py
+	signoff extract signoff/legook_core.toml legook_core
+	$(PYTHON) -m legook.fingers build/extracted/legook_core.spice $@
+
+# picture of the drawn core for the docs; needs Python with the klayout module
+KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+
+layout-png: doc/legook_core.png
+
+doc/legook_core.png: build/layout/legook_core.gds layout/plot.py
+	$(KLAYOUT_PYTHON) layout/plot.py $< $@
+
+# the drawn core's configuration reads the layout and the joined netlist
+test: layout extracted
+
+# every code on the carrier, outside CI; about five CPU hours a corner
+SWEEP_CORNERS ?= tt,ss_hot,ss_cold,ff_cold
+SWEEP_OUT ?= build/sweeps
+
+.PHONY: trim-sweep
+trim-sweep: netlist layout extracted
+	signoff sim benches/sweeps.toml trim_sweep --corner $(SWEEP_CORNERS) -j 4 --out $(SWEEP_OUT)

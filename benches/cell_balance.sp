@@ -20,13 +20,14 @@ Vcode0 code0_src 0 {vddl}
 
 .include $ROOT/benches/tx_options.inc
 .control
-save @q.xdut.xcore.xcell1.xq1.qnpn13g2[ic] @q.xdut.xcore.xcell2.xq1.qnpn13g2[ic]
-save @q.xdut.xcore.xcell3.xq1.qnpn13g2[ic] @q.xdut.xcore.xcell4.xq1.qnpn13g2[ic]
+* probes by the drawn core's flat device names
+save @q.xdut.xcore.xcell1_xq1.qnpn13g2[ic] @q.xdut.xcore.xcell2_xq1.qnpn13g2[ic]
+save @q.xdut.xcore.xcell3_xq1.qnpn13g2[ic] @q.xdut.xcore.xcell4_xq1.qnpn13g2[ic]
 op
-let i1 = @q.xdut.xcore.xcell1.xq1.qnpn13g2[ic]
-let i2 = @q.xdut.xcore.xcell2.xq1.qnpn13g2[ic]
-let i3 = @q.xdut.xcore.xcell3.xq1.qnpn13g2[ic]
-let i4 = @q.xdut.xcore.xcell4.xq1.qnpn13g2[ic]
+let i1 = @q.xdut.xcore.xcell1_xq1.qnpn13g2[ic]
+let i2 = @q.xdut.xcore.xcell2_xq1.qnpn13g2[ic]
+let i3 = @q.xdut.xcore.xcell3_xq1.qnpn13g2[ic]
+let i4 = @q.xdut.xcore.xcell4_xq1.qnpn13g2[ic]
 let high = max(max(i1, i2), max(i3, i4))
 let low = min(min(i1, i2), min(i3, i4))
 let mean = (i1 + i2 + i3 + i4) / 4

@@ -27,7 +27,7 @@ Rvcc_pa vcc_core vcc_pa 1
 
 .options method=gear reltol=1e-4
 .control
-save v(data) v(sw_n) v(xcore.xcell1.sw) v(xcore.xcell1.bcb) v(vcb) v(vcc) v(vddl) i(vvcc) i(vvddl)
+save v(data) v(sw_n) v(xcore.xcell1_sw) v(xcore.xcell1_bcb) v(vcb) v(vcc) v(vddl) i(vvcc) i(vvddl)
 save v(xdut.din) v(xdut.inv1) v(xdut.inv2) v(xdut.inv3) v(xdut.on_drv) v(xdut.on_src) v(xdut.off_pre)
 save v(xdut.off_drv) v(xdut.off_src) v(xdut.lift_mid) v(xdut.lift_b) v(xdut.drive) v(xdut.drive_b)
 save v(xdut.vcas) v(xdut.vmid)
@@ -36,25 +36,26 @@ tran 0.5p 9n 0 1p
 meas tran vl find v(vddl) at=0.5n
 meas tran vh find v(vcc) at=0.5n
 meas tran vc find v(vcb) at=0.5n
+meas tran vo find v(xcore.xcell1_bcb) at=0.5n
 
-* SETTLED EDGES
+* SETTLED EDGES, the CB base between its OFF level (vlo) and vcb
 meas tran t_data_on when v(data)=vl/2 rise=1
 meas tran t_data_off when v(data)=vl/2 fall=1
 meas tran t_swn_on when v(sw_n)=vh/2 fall=1
 meas tran t_swn_off when v(sw_n)=vh/2 rise=1
-meas tran t_sw_on when v(xcore.xcell1.sw)=vh/2 rise=1
-meas tran t_sw_off when v(xcore.xcell1.sw)=vh/2 fall=1
-meas tran cb10 when v(xcore.xcell1.bcb)='0.1*vc' rise=1
-meas tran cb90 when v(xcore.xcell1.bcb)='0.9*vc' rise=1
-meas tran cf90 when v(xcore.xcell1.bcb)='0.9*vc' fall=1
-meas tran cf10 when v(xcore.xcell1.bcb)='0.1*vc' fall=1
+meas tran t_sw_on when v(xcore.xcell1_sw)=vh/2 rise=1
+meas tran t_sw_off when v(xcore.xcell1_sw)=vh/2 fall=1
+meas tran cb10 when v(xcore.xcell1_bcb)='vo+0.1*(vc-vo)' rise=1
+meas tran cb90 when v(xcore.xcell1_bcb)='vo+0.9*(vc-vo)' rise=1
+meas tran cf90 when v(xcore.xcell1_bcb)='vo+0.9*(vc-vo)' fall=1
+meas tran cf10 when v(xcore.xcell1_bcb)='vo+0.1*(vc-vo)' fall=1
 
 * LONE BITS, ON after six OFF and OFF after six ON
 meas tran lone_swn_start when v(sw_n)=vh/2 fall=2
 meas tran lone_swn_end when v(sw_n)=vh/2 rise=2
-meas tran lone_sw_start when v(xcore.xcell1.sw)=vh/2 rise=2
-meas tran lone_sw_end when v(xcore.xcell1.sw)=vh/2 fall=2
-meas tran lone_sw_peak max v(xcore.xcell1.sw) from=4n to=5.5n
+meas tran lone_sw_start when v(xcore.xcell1_sw)=vh/2 rise=2
+meas tran lone_sw_end when v(xcore.xcell1_sw)=vh/2 fall=2
+meas tran lone_sw_peak max v(xcore.xcell1_sw) from=4n to=5.5n
 meas tran lone_off_start when v(sw_n)=vh/2 rise=3
 meas tran lone_off_end when v(sw_n)=vh/2 fall=4
 

@@ -23,12 +23,13 @@ Vcode0 code0_src 0 {vddl}
 .control
 set filetype=binary
 * the stress figures read every device terminal, so every node is kept
-save all @q.xdut.xcore.xcell1.xq1.qnpn13g2[ic] @q.xdut.xcore.xcell2.xq1.qnpn13g2[ic] @q.xdut.xcore.xcell3.xq1.qnpn13g2[ic] @q.xdut.xcore.xcell4.xq1.qnpn13g2[ic]
+save all
 tran 0.2n 1u 0 1n
 write startup.raw
 
-* CE current of the four cells: 32 times the DAC output by the replica ratio
-let ice = @q.xdut.xcore.xcell1.xq1.qnpn13g2[ic] + @q.xdut.xcore.xcell2.xq1.qnpn13g2[ic] + @q.xdut.xcore.xcell3.xq1.qnpn13g2[ic] + @q.xdut.xcore.xcell4.xq1.qnpn13g2[ic]
+* current of the four cells, read as the drop across the current loop's sense
+* resistor from vcc to vcc_pa, which holds it at 30 times i_trim
+let ice = v(vcc) - v(xdut.vcc_pa)
 let late = time ge 900e-9
 let ice_final = mean(ice * late) / mean(late)
 let outside = abs(ice - ice_final) gt 0.02 * abs(ice_final)
@@ -36,7 +37,7 @@ let settle_ns = (vecmax(time * outside) - 110e-9) * 1e9
 if settle_ns lt 0
   let settle_ns = 0
 end
-let ice_ma = ice_final * 1e3
-print settle_ns ice_ma
+let sense_mv = ice_final * 1e3
+print settle_ns sense_mv
 .endc
 .end

@@ -31,8 +31,8 @@ Vcode0 code0_src 0 {vddl}
 .control
 set filetype=binary
 * the stress figures read every device terminal, so every node is kept; the
-* device currents give the power into the cells and the current of the vcb rail
-save all @c.xdut.xcore.xcell1.xc1.c1[i] @c.xdut.xcore.xcell2.xc1.c1[i] @c.xdut.xcore.xcell3.xc1.c1[i] @c.xdut.xcore.xcell4.xc1.c1[i]
+* followers' currents give the current of the vcb rail
+save all
 save @q.xdut.xbias.xqfcb1.qnpn13g2[ie] @q.xdut.xbias.xqfcb2.qnpn13g2[ie]
 tran 0.4p 17.2n 0 0.4p
 write tran.raw

@@ -27,8 +27,10 @@ Vcode0 code0_src 0 {vddl * bit0}
 set filetype=binary
 
 * Each code starts from its own operating point, because the DAC takes some
-* 30 ns to settle after a code step; 6.5 ns of carrier then lets the current
-* loop settle under drive. A reset clears the saves, so each run names them.
+* 30 ns to settle after a code step. The carrier then moves the cells' current
+* loop, which settles within 6.5 ns at full scale but takes some 20 ns at the
+* lower codes, where its gain is lower. A reset clears the saves, so each run
+* names them.
 
 * code 31
 alterparam bit4 = 1
@@ -38,7 +40,7 @@ alterparam bit1 = 1
 alterparam bit0 = 1
 reset
 save v(rf_out) @q.xdut.xbias.xqfcb1.qnpn13g2[ie] @q.xdut.xbias.xqfcb2.qnpn13g2[ie]
-save @q.xdut.xcore.xdriver.xq1.qnpn13g2[ib]
+save @q.xdut.xcore.xdriver.xq1.qnpn13g2[ib] @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
 tran 0.4p 6.5n 0 0.4p
 write trim_31.raw
 
@@ -50,8 +52,8 @@ alterparam bit1 = 0
 alterparam bit0 = 0
 reset
 save v(rf_out) @q.xdut.xbias.xqfcb1.qnpn13g2[ie] @q.xdut.xbias.xqfcb2.qnpn13g2[ie]
-save @q.xdut.xcore.xdriver.xq1.qnpn13g2[ib]
-tran 0.4p 6.5n 0 0.4p
+save @q.xdut.xcore.xdriver.xq1.qnpn13g2[ib] @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
+tran 0.4p 24n 0 0.4p
 write trim_16.raw
 
 * code 8
@@ -62,8 +64,8 @@ alterparam bit1 = 0
 alterparam bit0 = 0
 reset
 save v(rf_out) @q.xdut.xbias.xqfcb1.qnpn13g2[ie] @q.xdut.xbias.xqfcb2.qnpn13g2[ie]
-save @q.xdut.xcore.xdriver.xq1.qnpn13g2[ib]
-tran 0.4p 6.5n 0 0.4p
+save @q.xdut.xcore.xdriver.xq1.qnpn13g2[ib] @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
+tran 0.4p 24n 0 0.4p
 write trim_8.raw
 
 * code 4
@@ -74,8 +76,8 @@ alterparam bit1 = 0
 alterparam bit0 = 0
 reset
 save v(rf_out) @q.xdut.xbias.xqfcb1.qnpn13g2[ie] @q.xdut.xbias.xqfcb2.qnpn13g2[ie]
-save @q.xdut.xcore.xdriver.xq1.qnpn13g2[ib]
-tran 0.4p 6.5n 0 0.4p
+save @q.xdut.xcore.xdriver.xq1.qnpn13g2[ib] @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
+tran 0.4p 24n 0 0.4p
 write trim_4.raw
 
 * code 0
@@ -86,8 +88,8 @@ alterparam bit1 = 0
 alterparam bit0 = 0
 reset
 save v(rf_out) @q.xdut.xbias.xqfcb1.qnpn13g2[ie] @q.xdut.xbias.xqfcb2.qnpn13g2[ie]
-save @q.xdut.xcore.xdriver.xq1.qnpn13g2[ib]
-tran 0.4p 6.5n 0 0.4p
+save @q.xdut.xcore.xdriver.xq1.qnpn13g2[ib] @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
+tran 0.4p 24n 0 0.4p
 write trim_0.raw
 .endc
 .end

@@ -43,10 +43,3 @@ C {sg13g2_pr/cap_cmim.sym} 400 0 0 0 {name=C2 model=cap_cmim w=40e-6 l=40e-6 m=1
 C {lab_pin.sym} 400 -30 0 0 {name=l11 lab=vcc_drv}
 C {lab_pin.sym} 400 30 0 0 {name=l12 lab=gnd}
 T {2.4 pF local decoupling of the collector rail} 420 -10 0 0 0.2 0.2 {}
-C {capa.sym} 600 0 0 0 {name=C3 m=1 value=10f}
-C {lab_pin.sym} 600 -30 0 0 {name=l13 lab=out}
-C {lab_pin.sym} 600 30 0 0 {name=l14 lab=gnd}
-C {capa.sym} 700 0 0 0 {name=C4 m=1 value=5f}
-C {lab_pin.sym} 700 -30 0 0 {name=l15 lab=bd}
-C {lab_pin.sym} 700 30 0 0 {name=l16 lab=gnd}
-T {wire estimates: 50 um of collector strap to the interstage, 25 um of base} 600 -80 0 0 0.2 0.2 {}

@@ -53,40 +53,40 @@ T {BASE SWITCHES} 400 -300 0 0 0.3 0.3 {}
 T {NMOS from vcb with the full vcc gate swing carry each base up; a narrow PMOS finishes the swing to vcb, where the NMOS runs out of gate drive.} 400 -270 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 0 0 0 {name=M2 l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l19 lab=bcb}
-C {lab_pin.sym} 380 0 0 0 {name=l20 lab=swb}
-C {lab_pin.sym} 420 30 0 1 {name=l21 lab=gnd}
+C {lab_pin.sym} 380 0 0 0 {name=l20 lab=sw_n}
+C {lab_pin.sym} 420 30 0 1 {name=l21 lab=vlo}
 C {lab_pin.sym} 420 0 0 1 {name=l22 lab=gnd}
-T {CB pull-down, two inverters after sw_n like the pull-up's one inverter and source follower} 440 -10 0 0 0.2 0.2 {}
+T {CB pull-down to vlo, on sw_n itself, so that it takes the base as M1 lets go} 440 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 160 0 0 {name=M3 l=0.45u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 130 0 1 {name=l33 lab=vcb}
 C {lab_pin.sym} 380 160 0 0 {name=l34 lab=sw}
 C {lab_pin.sym} 420 190 0 1 {name=l35 lab=bcb}
 C {lab_pin.sym} 420 160 0 1 {name=l36 lab=gnd}
 T {CB pull-up, 1.1 V of gate drive above vcb} 440 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 320 0 0 {name=M1 l=0.4u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 320 0 0 {name=M1 l=0.4u w=120u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 290 0 1 {name=l71 lab=vcb}
 C {lab_pin.sym} 380 320 0 0 {name=l72 lab=sw_n}
 C {lab_pin.sym} 420 350 0 1 {name=l73 lab=bcb}
 C {lab_pin.sym} 420 320 0 1 {name=l74 lab=vcb}
-T {CB hold at vcb, gated ahead of M3, so M3 still holds the base and absorbs the kick when this gate rises} 440 310 0 0 0.2 0.2 {}
+T {CB pull-up to vcb; 120 um, so that the base reaches vcb within a bit at ss_hot, where M3 runs out of gate drive} 440 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -480 0 0 {name=M10 l=0.4u w=60u ng=12 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -510 0 1 {name=l75 lab=vcb}
 C {lab_pin.sym} 380 -480 0 0 {name=l76 lab=sw}
 C {lab_pin.sym} 420 -450 0 1 {name=l77 lab=bdump}
 C {lab_pin.sym} 420 -480 0 1 {name=l78 lab=vcb}
 T {dump hold at vcb, on one inverter after sw_n so the dump rises before the CB falls} 440 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -160 0 0 {name=M6 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -160 0 0 {name=M6 l=0.45u w=40u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -190 0 1 {name=l51 lab=bdump}
 C {lab_pin.sym} 380 -160 0 0 {name=l52 lab=sw}
-C {lab_pin.sym} 420 -130 0 1 {name=l53 lab=gnd}
+C {lab_pin.sym} 420 -130 0 1 {name=l53 lab=vlo}
 C {lab_pin.sym} 420 -160 0 1 {name=l54 lab=gnd}
-T {weak dump pull-down, so the dump lets go only after the CB has taken over} 440 -170 0 0 0.2 0.2 {}
+T {dump pull-down to vlo, one inverter after sw_n} 440 -170 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 400 -320 0 0 {name=M7 l=0.45u w=60u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -350 0 1 {name=l55 lab=vcb}
 C {lab_pin.sym} 380 -320 0 0 {name=l56 lab=swb}
 C {lab_pin.sym} 420 -290 0 1 {name=l57 lab=bdump}
 C {lab_pin.sym} 420 -320 0 1 {name=l58 lab=gnd}
-T {dump pull-up, as M3, switched with M2 so the OFF edge leaves two inverters after sw_n} 440 -330 0 0 0.2 0.2 {}
+T {dump pull-up, as M3, on the second inverter} 440 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -60 0 0 {name=C3 model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -90 0 0 {name=l23 lab=vcb}
 C {lab_pin.sym} 600 -30 0 0 {name=l24 lab=gnd}
@@ -95,22 +95,6 @@ C {sg13g2_pr/cap_cmim.sym} 800 -60 0 0 {name=C4 model=cap_cmim w=36e-6 l=36e-6 m
 C {lab_pin.sym} 800 -90 0 0 {name=l25 lab=dump}
 C {lab_pin.sym} 800 -30 0 0 {name=l26 lab=gnd}
 T {1.9 pF RF return of the dump collector and the output choke} 820 -70 0 0 0.2 0.2 {}
-C {capa.sym} 1000 -60 0 0 {name=C5 m=1 value=8f}
-C {lab_pin.sym} 1000 -90 0 0 {name=l27 lab=out}
-C {lab_pin.sym} 1000 -30 0 0 {name=l28 lab=gnd}
-C {capa.sym} 1100 -60 0 0 {name=C6 m=1 value=5f}
-C {lab_pin.sym} 1100 -90 0 0 {name=l29 lab=bce}
-C {lab_pin.sym} 1100 -30 0 0 {name=l30 lab=gnd}
-C {capa.sym} 1200 -60 0 0 {name=C7 m=1 value=4f}
-C {lab_pin.sym} 1200 -90 0 0 {name=l31 lab=bcb}
-C {lab_pin.sym} 1200 -30 0 0 {name=l32 lab=gnd}
-C {capa.sym} 1300 -60 0 0 {name=C9 m=1 value=4f}
-C {lab_pin.sym} 1300 -90 0 0 {name=l59 lab=bdump}
-C {lab_pin.sym} 1300 -30 0 0 {name=l60 lab=gnd}
-C {capa.sym} 1400 -60 0 0 {name=C10 m=1 value=4f}
-C {lab_pin.sym} 1400 -90 0 0 {name=l61 lab=mid}
-C {lab_pin.sym} 1400 -30 0 0 {name=l62 lab=gnd}
-T {wire estimates: 40 um of collector strap, 25 um of CE base, 20 um of each CB base, 20 um of the shared emitter node} 1000 -140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 600 160 0 0 {name=M4 l=0.4u w=96u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 130 0 1 {name=l37 lab=vcc}
 C {lab_pin.sym} 580 160 0 0 {name=l38 lab=sw_n}
@@ -122,14 +106,30 @@ C {lab_pin.sym} 580 300 0 0 {name=l42 lab=sw_n}
 C {lab_pin.sym} 620 330 0 1 {name=l43 lab=gnd}
 C {lab_pin.sym} 620 300 0 1 {name=l44 lab=gnd}
 T {local inverter for M3, M6, M10 and the second inverter, sized for 60 ps edges} 640 290 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 160 0 0 {name=M8 l=0.4u w=96u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 160 0 0 {name=M8 l=0.4u w=72u ng=18 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 130 0 1 {name=l63 lab=vcc}
 C {lab_pin.sym} 780 160 0 0 {name=l64 lab=sw}
 C {lab_pin.sym} 820 190 0 1 {name=l65 lab=swb}
 C {lab_pin.sym} 820 160 0 1 {name=l66 lab=vcc}
-C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M9 l=0.45u w=64u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 300 0 0 {name=M9 l=0.45u w=48u ng=12 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l67 lab=swb}
 C {lab_pin.sym} 780 300 0 0 {name=l68 lab=sw}
 C {lab_pin.sym} 820 330 0 1 {name=l69 lab=gnd}
 C {lab_pin.sym} 820 300 0 1 {name=l70 lab=gnd}
-T {second local inverter for M2 and M7} 840 290 0 0 0.2 0.2 {}
+T {second local inverter for M7, three quarters of the first, so that it loads sw less} 840 290 0 0 0.2 0.2 {}
+T {OFF LEVEL OF THE BASES} 1000 -300 0 0 0.3 0.3 {}
+T {vlo sits a diode drop above ground, so each base swings 0.5 to 0.6 V and the CB turns on without a dead time} 1000 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 -160 0 0 {name=RLO w=1e-6 l=36e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1000 -190 0 0 {name=l80 lab=vcc}
+C {lab_pin.sym} 1000 -130 0 0 {name=l81 lab=vlo}
+T {0.16 mA standing current} 1020 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1200 -160 0 0 {name=QLO model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 1220 -190 0 1 {name=l82 lab=vlo}
+C {lab_pin.sym} 1180 -160 0 0 {name=l83 lab=vlo}
+C {lab_pin.sym} 1220 -130 0 1 {name=l84 lab=gnd}
+C {lab_pin.sym} 1220 -160 0 1 {name=l85 lab=gnd}
+T {diode, sinks the charge of each falling base} 1240 -180 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 -160 0 0 {name=CLO model=cap_cmim w=30e-6 l=30e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -190 0 0 {name=l86 lab=vlo}
+C {lab_pin.sym} 1400 -130 0 0 {name=l87 lab=gnd}
+T {1.3 pF, holds vlo through an edge} 1420 -180 0 0 0.2 0.2 {}

@@ -29,8 +29,8 @@ First round
        the driver is one Nx 8 device at the cells' current density with a
        50 ohm series base resistor, and the chain sits near 1 dB compression
        at full scale (see S3).
-     - ``tran`` prints ``pout_on_dbm`` at every corner. The power into the
-       cells is printed by the ``tran`` bench as ``pin_cells_dbm``.
+     - ``tran`` prints ``pout_on_dbm`` at every corner, on the extracted
+       core.
    * - R2
      - A 2 Vbe shunt stack on ``vcb`` cannot source the 4 to 5 pC that each ON
        edge takes from it, so ``vcb`` sags and the CE devices saturate.
@@ -116,8 +116,9 @@ Second round
      - ``vcb`` is regulated at 1.36 V at every corner. The modulator chain runs
        on ``vcc``, where the hv devices are fast, and each cell boosts its ON
        edge with an hv NMOS from ``vcb`` gated from ``vcc``. We kept CMOS
-       switching rather than HBT drivers because the CB base must be pulled to
-       ground in the OFF state.
+       switching rather than HBT drivers because the CB base must be pulled
+       well below the dump base in the OFF state; it now stops at ``vlo``, a
+       diode drop above ground.
      - ``tran`` at every corner: ``bit_errors``, ``rise_ps``, ``vcb_droop_mv``.
    * - S3
      - With a fixed driver bias and the cells in compression, the lowest code
@@ -181,8 +182,11 @@ circuit's own runs are listed with it (F1 to F7).
      - A lone ON bit after a long OFF run shrank by 100 ps and was lost at
        ss_hot; the bench's pattern had no such case.
      - Serious (function)
-     - ``tran`` now holds the hardest cases of PRBS-7; the cells' pull-down
-       switches two inverters after ``sw_n``, like the pull-up's path.
+     - ``tran`` now holds the hardest cases of PRBS-7. Each base swings
+       between ``vcb`` and ``vlo`` (a diode drop above ground), so the CB
+       turns on without a dead time, and the CB pull-down hangs on ``sw_n``
+       beside the PMOS pull-up. The lone bit is kept at every corner; its
+       width at ss_hot is still 39 ps short on the drawn core (pending).
      - ``tran`` rows ``eye_open``, ``pulse_shrink``, ``lone_on``,
        ``function``.
    * - F4
@@ -221,7 +225,9 @@ circuit's own runs are listed with it (F1 to F7).
        calibrated level can fall under 25 dB.
      - Serious (on_off in use)
      - OFF leakage budgeted as a level, -27 dBm at most.
-     - ``tran`` prints ``off_dbm`` (row ``off_level``).
+     - ``tran`` prints ``off_dbm`` (row ``off_level``), on the extracted
+       core, where the coupling from ``col`` to each cell's emitter node sets
+       the leakage (see the failure note on the drawn core).
    * - T4
      - A current-fed driver base multiplies its current by 1/(1 - beta(M - 1))
        and runs away under drive at ss_hot.
@@ -232,6 +238,9 @@ circuit's own runs are listed with it (F1 to F7).
    * - T5
      - A 32-code carrier sweep at every corner costs about 50 CPU minutes.
      - Moderate (CI time)
-     - ``trim`` runs six codes; the DAC's monotonicity comes from its DC bench
-       under mismatch.
-     - ``dac_mismatch`` (row ``dac_monotonic_mismatch``).
+     - ``trim`` runs five codes, each from its own operating point; the codes
+       below full scale run 24 ns, because the cells' current loop takes
+       about 20 ns to settle under the carrier there. The DAC's monotonicity
+       comes from its DC bench under mismatch. ``make trim-sweep`` runs all
+       32 codes outside CI, about five CPU hours a corner; not run yet.
+     - ``dac_mismatch`` (row ``dac_monotonic_mismatch``), ``trim``.

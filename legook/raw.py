@@ -1,5 +1,7 @@
 """Reader for ngspice binary raw files."""
 
+import re
+
 import numpy as np
 
 
@@ -76,3 +78,14 @@ def vector(plot, name):
     if key not in plot:
         raise RawError(f"vector {name} is missing from the raw file")
     return plot[key]
+
+
+def core_vector(plot, name):
+    """A vector inside the core, by its schematic path or by the extracted core's flat name."""
+    try:
+        return vector(plot, name)
+    except RawError:
+        flat = re.sub(r"(xdut\.xcore\.x(?:cell\d|driver))\.", r"\1_", name)
+        if flat == name:
+            raise
+        return vector(plot, flat)

@@ -1,5 +1,7 @@
 """Largest terminal voltages of every MOS and HBT over a transient."""
 
+import re
+
 import numpy as np
 
 from .netlist import devices, node_name, read_deck, MOS_MODELS, HBT_MODELS
@@ -49,9 +51,10 @@ def hbt_peaks(text, plot, classify):
 
 
 def hbt_group(path):
-    if ".xcell" in path:
-        return "cb" if path.endswith((".xq2", ".xq3")) else "ce"
-    if ".xdriver." in path:
+    # the extracted core names its devices xcell1_xq2 where the schematic has xcell1.xq2
+    if re.search(r"\.xcell\d[._]", path):
+        return "cb" if re.search(r"[._]xq[23]$", path) else "ce"
+    if re.search(r"\.xdriver[._]", path):
         return "drv"
     return "other"
 

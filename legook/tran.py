@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from . import envelope as env
-from .raw import read_raw, vector, RawError
+from .raw import read_raw, vector, core_vector, RawError
 from . import stress
 from .netlist import read_deck
 from .report import report
@@ -58,10 +58,13 @@ def measure(plot, deck_text, first_bit_s, bit_s, count, pin_dbm):
     figures["pout_run_dbm"] = env.power_dbm(on_run)
     figures["on_off_db"] = 20 * np.log10(on / max(off, 1e-12))
 
-    # edges into the long runs, within one run length after the delay
-    span = 4 * bit_s + delay
-    fall = env.transition(t_env, amp, off, on, fall_start, fall_start + span, rising=False)
-    rise = env.transition(t_env, amp, off, on_run, rise_start, rise_start + span, rising=True)
+    # edges into the long runs, looked for from half a bit before each edge's arrival,
+    # since an earlier bit, still in the chain, may cross the 10 % level first
+    span = 4 * bit_s
+    fall_from = fall_start + delay - 0.5 * bit_s
+    rise_from = rise_start + delay - 0.5 * bit_s
+    fall = env.transition(t_env, amp, off, on, fall_from, fall_from + span, rising=False)
+    rise = env.transition(t_env, amp, off, on_run, rise_from, rise_from + span, rising=True)
     if fall is None or rise is None:
         raise env.MeasureError("an envelope edge does not cross 10 and 90 %")
     figures["rise_ps"] = rise * 1e12
@@ -117,7 +120,7 @@ def measure(plot, deck_text, first_bit_s, bit_s, count, pin_dbm):
     # common-base bases above vcb, both edges, every cell; the base carries the
     # carrier's base current too, so it is averaged over a carrier period first
     vcb_rail = vector(plot, "v(xdut.vcb)")
-    kick = max(float(np.max(carrier_mean(t, vector(plot, f"v(xdut.xcore.xcell{k}.{node})") - vcb_rail, first_bit_s)))
+    kick = max(float(np.max(carrier_mean(t, core_vector(plot, f"v(xdut.xcore.xcell{k}.{node})") - vcb_rail, first_bit_s)))
                for k in range(1, 5) for node in ("bcb", "bdump"))
     figures["cb_kick_mv"] = kick * 1e3
 
@@ -131,11 +134,6 @@ def measure(plot, deck_text, first_bit_s, bit_s, count, pin_dbm):
     figures["pdc_vddl_mw"] = p_vddl * 1e3
     pout = on**2 / 100.0
     figures["pae_pct"] = 100 * (pout - 1e-3 * 10 ** (pin_dbm / 10)) / pdc
-
-    # power into the four cells through their input MIMs
-    cell_current = sum(vector(plot, f"@c.xdut.xcore.xcell{k}.xc1.c1[i]") for k in range(1, 5))
-    p_cells = float(np.mean(vector(plot, "v(xdut.dout)")[window] * cell_current[window]))
-    figures["pin_cells_dbm"] = 10 * np.log10(max(p_cells, 1e-15) / 1e-3)
 
     # common-base rail under the pattern, from its two followers
     vcb = vector(plot, "v(xdut.vcb)")

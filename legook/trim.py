@@ -7,17 +7,26 @@ import sys
 import numpy as np
 
 from . import envelope as env
-from .raw import read_raw, vector, RawError
+from .raw import read_raw, vector, core_vector, RawError
 from .report import report
 
 CARRIER_HZ = 60e9
 WINDOW_S = 0.5e-9
 
 
+def record_end(plot, end_s):
+    """Last time of a record, which must run to end_s at least."""
+    last = float(vector(plot, "time")[-1])
+    if last < end_s - 10e-12:
+        raise env.MeasureError(f"a record ends at {last * 1e9:.2f} ns, before {end_s * 1e9:.2f} ns")
+    return last
+
+
 def level_dbm(plot, end_s):
-    """Carrier power in dBm over the last window before end_s."""
+    """Carrier power in dBm over the last window of a record; the lower codes run longer."""
+    last = record_end(plot, end_s)
     t_env, amp = env.envelope(vector(plot, "time"), vector(plot, "v(rf_out)"), CARRIER_HZ)
-    return env.power_dbm(env.level(t_env, amp, end_s - WINDOW_S, end_s))
+    return env.power_dbm(env.level(t_env, amp, last - WINDOW_S, last))
 
 
 def step_near(power, low_dbm, high_dbm):
@@ -41,7 +50,7 @@ def step_near(power, low_dbm, high_dbm):
 
 
 def measure(plots, end_s):
-    """Figures from {code: transient plot}, each run at one code for end_s."""
+    """Figures from {code: transient plot}, each run at one code for end_s or longer."""
     if len(plots) < 2:
         raise env.MeasureError("the output against code needs two codes or more")
     power = {code: level_dbm(plot, end_s) for code, plot in plots.items()}
@@ -55,10 +64,11 @@ def measure(plots, end_s):
     # full scale, settled: the vcb followers' current and the driver base current
     full = plots[max(plots)]
     t = vector(full, "time")
-    window = (t >= end_s - WINDOW_S) & (t <= end_s)
+    last = record_end(full, end_s)
+    window = (t >= last - WINDOW_S) & (t <= last)
     followers = -(vector(full, "@q.xdut.xbias.xqfcb1.qnpn13g2[ie]") + vector(full, "@q.xdut.xbias.xqfcb2.qnpn13g2[ie]"))
     figures["vcb_follower_ma"] = float(np.mean(followers[window])) * 1e3
-    figures["driver_ib_ua"] = float(np.mean(vector(full, "@q.xdut.xcore.xdriver.xq1.qnpn13g2[ib]")[window])) * 1e6
+    figures["driver_ib_ua"] = float(np.mean(core_vector(full, "@q.xdut.xcore.xdriver.xq1.qnpn13g2[ib]")[window])) * 1e6
     return figures
 
 
@@ -66,7 +76,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--codes", required=True, help="codes run, each in trim_CODE.raw")
-    parser.add_argument("--end-ns", type=float, required=True)
+    parser.add_argument("--end-ns", type=float, required=True, help="shortest record")
     args = parser.parse_args(argv)
     def compute():
         codes = [int(code) for code in args.codes.split(",")]

@@ -3,16 +3,17 @@
 
 .subckt legook_tx rf_in rf_out data code4 code3 code2 code1 code0 clk thp thn cmp_out vcc vddl gnd
 
-* INPUT MATCH, a shunt 38 fF and a series 140 pH from the driver's 16 ohm
-Xcin rf_in gnd cap_cmim w=5e-6 l=5e-6 m=1
+* INPUT MATCH, a shunt 55 fF and a series 140 pH from the driver's 16 ohm, the shunt
+* grown for the drawn core
+Xcin rf_in gnd cap_cmim w=6e-6 l=6e-6 m=1
 Xlin rf_in din legook_coil l=140p
 
 * CORE AND INTERSTAGE SHUNT COIL
 Xcore din dout col vb_drv vcc_drv vb_pa vcb sw_n vcc_pa vcc gnd legook_core
 Xlmid dout vcc_drv legook_coil l=15p
 
-* OUTPUT MATCH
-Xlout col vcc_pa legook_coil l=100p
+* OUTPUT MATCH, the choke tuned out against the drawn core's col wiring
+Xlout col vcc_pa legook_coil l=75p
 Xcout col rf_out cap_cmim w=26e-6 l=26e-6 m=1
 
 * MODULATOR

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from legook.raw import read_raw, vector, RawError
+from legook.raw import read_raw, vector, core_vector, RawError
 
 
 def write_raw(path, names, rows, points=None, flags="real"):
@@ -57,3 +57,16 @@ def test_device_current_found_by_its_probe_name(tmp_path):
     write_raw(path, ["time", "i(@c.x1.c1[i])"], [[0, 2e-3], [1e-9, 3e-3]])
     (_, plot), = read_raw(path)
     assert list(vector(plot, "@c.x1.c1[i]")) == [2e-3, 3e-3]
+
+
+def test_core_vector_takes_the_schematic_or_the_extracted_name():
+    schematic = {"v(xdut.xcore.xcell2.bcb)": np.array([1.0])}
+    extracted = {"v(xdut.xcore.xcell2_bcb)": np.array([2.0]),
+                 "@q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]": np.array([3.0])}
+    assert core_vector(schematic, "v(xdut.xcore.xcell2.bcb)")[0] == 1.0
+    assert core_vector(extracted, "v(xdut.xcore.xcell2.bcb)")[0] == 2.0
+    assert core_vector(extracted, "@q.xdut.xcore.xdriver.xq1.qnpn13g2[ib]")[0] == 3.0
+    with pytest.raises(RawError):
+        core_vector(extracted, "v(xdut.xcore.xcell3.bcb)")
+    with pytest.raises(RawError):
+        core_vector(extracted, "v(xdut.vcb)")

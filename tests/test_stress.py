@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from legook.netlist import devices, NetlistError
-from legook.stress import mos_peaks, hbt_peaks
+from legook.stress import mos_peaks, hbt_peaks, hbt_group
 from legook.raw import RawError
 
 DECK = """* stress test
@@ -64,3 +64,13 @@ def test_unsaved_node_fails():
 def test_port_count_mismatch_fails():
     with pytest.raises(NetlistError):
         devices(DECK.replace("X1 a b vdd gnd inv", "X1 a b vdd inv"), {"sg13_lv_nmos"})
+
+
+def test_hbt_groups_by_schematic_and_extracted_names():
+    assert hbt_group("xdut.xcore.xcell1.xq2") == "cb"
+    assert hbt_group("xdut.xcore.xcell4_xq3") == "cb"
+    assert hbt_group("xdut.xcore.xcell1.xq1") == "ce"
+    assert hbt_group("xdut.xcore.xcell3_xq1") == "ce"
+    assert hbt_group("xdut.xcore.xdriver_xq1") == "drv"
+    assert hbt_group("xdut.xcore.xdriver.xq1") == "drv"
+    assert hbt_group("xdut.xbias.xqpa1") == "other"

@@ -32,11 +32,6 @@ def synthetic(latency=150e-12, on=0.8, off=0.02, edge=60e-12, invert=False, on_l
         "v(vddl)": np.full(n, 1.2),
         "i(vvddl)": np.full(n, -0.004),
         "v(xdut.vcb)": np.where((t > 2e-9) & (t < 2.1e-9), 1.32, 1.35),
-        "v(xdut.dout)": 0.5 * np.sin(2 * np.pi * 60e9 * t),
-        "@c.xdut.xcore.xcell1.xc1.c1[i]": 0.004 * np.sin(2 * np.pi * 60e9 * t),
-        "@c.xdut.xcore.xcell2.xc1.c1[i]": 0.004 * np.sin(2 * np.pi * 60e9 * t),
-        "@c.xdut.xcore.xcell3.xc1.c1[i]": 0.004 * np.sin(2 * np.pi * 60e9 * t),
-        "@c.xdut.xcore.xcell4.xc1.c1[i]": 0.004 * np.cos(2 * np.pi * 60e9 * t),
         "@q.xdut.xbias.xqfcb1.qnpn13g2[ie]": np.full(n, -0.003),
         **{f"v(xdut.xcore.xcell{k}.{node})": np.full(n, 1.30) for k in range(1, 5) for node in ("bcb", "bdump")},
         "@q.xdut.xbias.xqfcb2.qnpn13g2[ie]": np.where(t > 1e-9, -0.002, -0.001),
@@ -53,8 +48,6 @@ def test_known_record():
     assert figures["fall_ps"] == pytest.approx(48, abs=8)
     assert figures["pdc_mw"] == pytest.approx(2.5 * 40 + 1.2 * 4)
     assert figures["vcb_droop_mv"] == pytest.approx(30, abs=0.5)
-    # three in-phase cells take 0.5 V x 12 mA / 2; the fourth, in quadrature, takes none
-    assert figures["pin_cells_dbm"] == pytest.approx(10 * np.log10(3.0), abs=0.05)
     assert figures["vcb_avg_ma"] == pytest.approx(5.0, abs=0.01)
     assert figures["pcb_mw"] == pytest.approx(1.35 * 5.0, abs=0.05)
     assert figures["vce_other_max_v"] == pytest.approx(2.5)
@@ -147,3 +140,15 @@ def test_carrier_ripple_on_a_base_is_not_a_kick():
     record["v(xdut.xcore.xcell1.bcb)"] = np.where(t > 3e-9, ripple, 1.30)
     figures = tran.measure(record, DECK, FIRST, BIT, len(BITS), -3.0)
     assert figures["cb_kick_mv"] == pytest.approx(-20, abs=2)
+
+
+def test_rise_is_read_on_the_long_run_and_not_on_a_weak_lone_bit_still_in_the_chain():
+    latency = 700e-12
+    record = synthetic(latency=latency, edge=20e-12)
+    t = record["time"]
+    # the lone ON bit ahead of the long run only reaches half the ON level
+    lone = (t > FIRST + 6 * BIT + latency) & (t < FIRST + 7 * BIT + latency)
+    record["v(rf_out)"] = np.where(lone, 0.4 * np.sin(2 * np.pi * 60e9 * t), record["v(rf_out)"])
+    figures = tran.measure(record, DECK, FIRST, BIT, len(BITS), -3.0)
+    assert figures["rise_ps"] < 40
+    assert figures["lone_on_pct"] == pytest.approx(100 * (0.4 - 0.02) / (0.8 - 0.02), abs=5)

@@ -68,3 +68,22 @@ def test_missing_output_fails():
 def test_one_code_is_not_enough():
     with pytest.raises(ValueError):
         trim.measure({31: record(POWER)[31]}, END)
+
+
+def test_a_longer_record_is_read_at_its_own_end():
+    data = record(POWER)
+    # code 0 runs three times as long and settles 4 dB lower after 2 ns
+    t = np.arange(0, 3 * END, 0.4e-12)
+    settled = np.where(t < END, 3.0, -1.0)
+    amplitude = np.sqrt(2 * 50 * 1e-3 * 10 ** (settled / 10))
+    data[0] = {"time": t, "v(rf_out)": amplitude * np.sin(2 * np.pi * 60e9 * t)}
+    figures = trim.measure(data, END)
+    assert figures["pout_code0_dbm"] == pytest.approx(-1.0, abs=0.05)
+    assert figures["pout_fs_dbm"] == pytest.approx(9.0, abs=0.05)
+
+
+def test_a_record_shorter_than_asked_fails():
+    data = record(POWER)
+    data[4] = {key: value[: value.size // 2] for key, value in data[4].items()}
+    with pytest.raises(ValueError):
+        trim.measure(data, END)

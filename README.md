@@ -25,10 +25,12 @@ transistor benches the code comes from the bench through 1 kOhm.
 
 ## Results
 
-All figures are from the schematic netlists (xschem, with junction areas and
-estimated wire loads), simulated by `signoff run signoff/legook.toml` in CI at
-the corners of the specification. Nothing is drawn yet, so no figure is from an
-extracted layout. A row marked unmet stands in `signoff/pending`.
+The benches that hold the driver and the cells (`tran`, `sp`, `trim`,
+`startup`, `loops`, `cell_balance`, `moddrv`) simulate the extracted core
+(capacitance only); the other blocks are schematic netlists (xschem, with
+junction areas and estimated wire loads). All figures are from
+`signoff run signoff/legook.toml` in CI at the corners of the specification.
+A row marked unmet stands in `signoff/pending`.
 
 The figures below are from the whole run of commit 1037bd8. The `tran` bench sends the
 hardest cases of PRBS-7 at 4 Gb/s (the longest OFF run, a lone ON bit, the
@@ -90,11 +92,12 @@ at three sigma, met), DAC smallest step 0.53 LSB over all codes (met),
 comparator offset 19.9 mV (10 mV at three sigma, unmet) and the spread of
 the four cells' currents up to 38 % (10 %, unmet).
 
-The `tran` bench also prints the power into the four cells, the edge latency
-and skew, the `vcb` average current and the DC power per supply. The `trim`
-bench runs five codes (31, 16, 8, 4, 0), each from its own operating point with
-6.5 ns of carrier; the largest step near 3 dBm is read from the slope between
-measured codes. The `loops` bench breaks each loop inside the bias block and
+The `tran` bench also prints the edge latency and skew, the `vcb` average
+current and the DC power per supply. The `trim` bench runs five codes (31, 16,
+8, 4, 0), each from its own operating point; full scale runs 6.5 ns of carrier
+and the lower codes 24 ns, because the cells' current loop takes about 20 ns
+to settle under the carrier there. The largest step near 3 dBm is read from
+the slope between measured codes. The `loops` bench breaks each loop inside the bias block and
 prints each margin with its unity-gain frequency.
 
 The operating point of the whole transmitter converges at some corners only by
@@ -156,15 +159,37 @@ note "Level plan and the bias of the power cells" in `doc/`.
 - The interstage is an L-match (15 pH shunt coil, 0.18 pF series MIM in each
   cell) that peaks at 55 to 59 GHz; the CE devices are Nx 4, near peak fT, and
   the CB and dump devices stay Nx 8, which heat half as much.
-- The CB and dump bases are carried up by NMOS from `vcb` with the full `vcc`
-  gate swing and held there by PMOS; two local inverters order the switches so
-  that the dump takes the current before the CB lets it go.
+- Each base swings between `vcb` and `vlo`, a diode drop above ground made in
+  each cell, so the CB device turns on without a dead time and a lone ON bit
+  keeps its width. The CB base is pulled up by an NMOS from `vcb` with the full
+  `vcc` gate swing and held there by a PMOS on `sw_n`, which shares its gate
+  with the pull-down to `vlo`; the dump base is switched one local inverter
+  later.
 - `vcb` is regulated at 1.36 V with a 1 mA standing bleed, and the `vcb` and
   `vcc_drv` reference loops have a series resistor under their dominant
   capacitors, which gives them their phase margin.
 
 Design failures met so far, with their attempts, are in `doc/failures/`, and
 the reviews of the plan in `doc/design_review.rst`.
+
+## Layout
+
+The driver and the four cells are drawn as one cell, `legook_core`, by the
+Magic script `layout/legook_core.tcl` (`make layout`). The cells sit in a row,
+mirrored about the centre, and H-shaped feeds on the top metal take the
+interstage and the output to each cell with equal length. The coils stay
+outside the core. `signoff/legook_core.toml` holds its DRC, LVS and the
+wiring capacitance of the two RF nets, and one planted layout fault, a missing
+via on a `vcb` track, which LVS catches.
+
+![legook_core](doc/legook_core.png)
+
+The benches simulate the extracted core (capacitance only) in place of its
+schematic. Magic extracts each MOS finger as a device of its own, and the
+benches ran about ten times slower on that netlist, so `make extracted` joins
+the fingers of each MOS again (`legook/fingers.py`) and `signoff/legook.toml`
+names the joined netlist. The output choke was retuned for the wiring that
+the drawing adds on `col`.
 
 ## Layout of the repository
 
@@ -175,7 +200,8 @@ the reviews of the plan in `doc/design_review.rst`.
 | `benches/` | ngspice decks of the transmitter and of each block |
 | `legook/` | measurements: envelope, eye, spectra, S-parameters, trim steps, loop gain, device stress |
 | `tests/` | tests of the measurements, cases and planted faults |
-| `signoff/` | sign-off configuration, the locked rows and the pending list |
+| `layout/` | Magic script of the drawn core, the kit cells it reads, and its picture |
+| `signoff/` | sign-off configurations, the locked rows and the pending list |
 
 Python packages: numpy, scipy and scikit-rf, all from PyPI as named in the
 specification.
