@@ -30,7 +30,8 @@ set filetype=binary
 * 30 ns to settle after a code step. The carrier then moves the cells' current
 * loop, which settles within 6.5 ns at full scale but takes some 20 ns at the
 * lower codes, where its gain is lower. A reset clears the saves, so each run
-* names them.
+* names them. The driver is probed by the drawn core's flat name, because ngspice
+* saves a device that does not exist as zeros.
 
 * code 31
 alterparam bit4 = 1
@@ -40,7 +41,7 @@ alterparam bit1 = 1
 alterparam bit0 = 1
 reset
 save v(rf_out) @q.xdut.xbias.xqfcb1.qnpn13g2[ie] @q.xdut.xbias.xqfcb2.qnpn13g2[ie]
-save @q.xdut.xcore.xdriver.xq1.qnpn13g2[ib] @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
+save @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
 tran 0.4p 6.5n 0 0.4p
 write trim_31.raw
 
@@ -52,7 +53,7 @@ alterparam bit1 = 0
 alterparam bit0 = 0
 reset
 save v(rf_out) @q.xdut.xbias.xqfcb1.qnpn13g2[ie] @q.xdut.xbias.xqfcb2.qnpn13g2[ie]
-save @q.xdut.xcore.xdriver.xq1.qnpn13g2[ib] @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
+save @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
 tran 0.4p 24n 0 0.4p
 write trim_16.raw
 
@@ -64,7 +65,7 @@ alterparam bit1 = 0
 alterparam bit0 = 0
 reset
 save v(rf_out) @q.xdut.xbias.xqfcb1.qnpn13g2[ie] @q.xdut.xbias.xqfcb2.qnpn13g2[ie]
-save @q.xdut.xcore.xdriver.xq1.qnpn13g2[ib] @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
+save @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
 tran 0.4p 24n 0 0.4p
 write trim_8.raw
 
@@ -76,7 +77,7 @@ alterparam bit1 = 0
 alterparam bit0 = 0
 reset
 save v(rf_out) @q.xdut.xbias.xqfcb1.qnpn13g2[ie] @q.xdut.xbias.xqfcb2.qnpn13g2[ie]
-save @q.xdut.xcore.xdriver.xq1.qnpn13g2[ib] @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
+save @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
 tran 0.4p 24n 0 0.4p
 write trim_4.raw
 
@@ -88,7 +89,7 @@ alterparam bit1 = 0
 alterparam bit0 = 0
 reset
 save v(rf_out) @q.xdut.xbias.xqfcb1.qnpn13g2[ie] @q.xdut.xbias.xqfcb2.qnpn13g2[ie]
-save @q.xdut.xcore.xdriver.xq1.qnpn13g2[ib] @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
+save @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
 tran 0.4p 24n 0 0.4p
 write trim_0.raw
 .endc

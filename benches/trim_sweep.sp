@@ -42,7 +42,7 @@ while $code >= 0
   alterparam bit0 = $&b0
   reset
   save v(rf_out) @q.xdut.xbias.xqfcb1.qnpn13g2[ie] @q.xdut.xbias.xqfcb2.qnpn13g2[ie]
-  save @q.xdut.xcore.xdriver.xq1.qnpn13g2[ib] @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
+  save @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
   if $code = 31
     tran 0.4p 6.5n 0 0.4p
   else

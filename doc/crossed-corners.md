@@ -255,3 +255,24 @@ not change it.
   alone.
 - Nothing ran on an extracted layout or on the model, which this commit does not
   have.
+
+## After the core was drawn
+
+The run above predates the rework of the power cells (the bases now swing
+down to `vlo`), the drawn core, the retuned output choke and input shunt, and
+the trim bench that lets the lower codes settle. We reran the two short
+benches that hold the core, `sp` and `startup`, at the six crossed corners on
+the extracted core of commit b7f3c64.
+
+| Row (bench) | Limit | ss_cold_high | ff_hot_low | tt_passives_slow | tt_passives_fast | ss_hot_passives_fast | ff_cold_passives_slow |
+|---|---|---|---|---|---|---|---|
+| S11, dB (`sp`) | -7 max | -17.2 | -12.9 | -16.7 | -13.2 | -17.0 | -17.5 |
+| mu ON (`sp`) | 1 min | 1.021 | 1.014 | 1.021 | 1.014 | 1.014 | 1.021 |
+| mu OFF (`sp`) | 1 min | 1.021 | 1.014 | 1.021 | 1.014 | 1.014 | 1.021 |
+| Start-up, ns (`startup`) | 500 max | 196 | 173 | 191 | 182 | 203 | 161 |
+| lv stress, V (`startup`) | 1.32 max | 1.320 | 1.080 | 1.200 | 1.200 | 1.143 | 1.320 |
+| hv stress, V (`startup`) | 3.3 max | 2.600 | 2.398 | 2.499 | 2.499 | 2.399 | 2.599 |
+
+All met. `tran`, `trim` and `moddrv` were not rerun at the crossed corners on
+the drawn core, so the trim step at tt_passives_fast stays listed, read with
+the earlier, unsettled trim bench.

@@ -35,3 +35,15 @@ met (0.49 dB a code at most, at tt) and the range is not; it stays in
 `signoff/pending`. A DAC
 whose low codes take smaller steps, or a loop offset well under 1 mV, are the
 next things to try.
+
+## The bench read the low codes too early
+
+The figures above came from 6.5 ns of carrier a code. The crossed-corner runs
+showed that the cells' current loop takes about 20 ns to settle under the
+carrier at the lower codes, where its gain is lower, so those codes were read
+3.6 to 4.6 dB high. The `trim` bench now runs 24 ns at every code below full
+scale. On the drawn core, settled, code 0 gives -1.38, -3.96, -6.01 and
+0.53 dBm at tt, ss_hot, ss_cold and ff_cold, and the range is met. The step
+near 3 dBm, which the early reading understated, is now the row that fails:
+0.52 dB a code at tt (codes 4 to 8) and 0.61 dB at ff_cold (codes 0 to 4).
+A DAC whose low codes take smaller steps remains the fix to try.
