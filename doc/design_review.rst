@@ -214,6 +214,19 @@ circuit's own runs are listed with it (F1 to F7).
      - Mismatch benches save only what they read.
      - ``detector_offset``, ``dac_mismatch``, ``comparator_mismatch``,
        ``cell_balance``.
+   * - F8
+     - The drawn core carries more wiring than the leaves estimated: 44 fF on
+       ``dout``, 60 fF on ``col``, 395 fF on ``sw_n``, and 1.5 to 1.8 fF from
+       ``col`` to each cell's emitter node. On the extracted core the ON
+       output at ss_cold fell under 5 dBm, the OFF level reached the -27 dBm
+       limit and the pulse shrink at ss_hot grew from 29 to 57 ps.
+     - Serious (pout_on, off_level, pulse_shrink)
+     - Output choke 75 pH (from 100), input shunt 6 um, the col strap lifted
+       off the emitter strap, the cells' second inverter at three quarters.
+       The pulse shrink at ss_hot stays unmet (39 ps).
+     - ``tran`` and ``sp`` on the extracted core at every corner;
+       ``signoff/legook_core.toml`` holds DRC, LVS and the wiring of
+       ``dout`` and ``col``.
    * - T2
      - Avalanche in the CB devices can reverse their base current at ss_hot,
        and a follower only sources.

@@ -30,9 +30,13 @@ The benches that hold the driver and the cells (`tran`, `sp`, `trim`,
 (capacitance only); the other blocks are schematic netlists (xschem, with
 junction areas and estimated wire loads). All figures are from
 `signoff run signoff/legook.toml` in CI at the corners of the specification.
-A row marked unmet stands in `signoff/pending`.
+A row marked unmet stands in `signoff/pending`. signoff's own table labels
+every row "on the schematic", also those of the core, since each bench holds
+blocks that are not drawn beside it; its notes name those blocks, and the
+core in each run's netlist is the joined extraction.
 
-The figures below are from the whole run of commit 1037bd8. The `tran` bench sends the
+The figures below are from the whole CI run (`.ci/run` on a clean clone) of
+commit 1e2be7e. The `tran` bench sends the
 hardest cases of PRBS-7 at 4 Gb/s (the longest OFF run, a lone ON bit, the
 longest ON run, a lone OFF bit, alternating bits) after an 8 ns ON preamble in
 which the current loop settles under drive, with a -3 dBm carrier and the
@@ -40,46 +44,49 @@ full-scale code.
 
 | Row (bench) | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| ON output, dBm (`tran`) | 5 min | 9.54 | 7.26 | 6.55 | 10.68 | met |
-| ON/OFF ratio, dB (`tran`) | 25 min | 42.8 | 40.2 | 41.5 | 45.0 | met |
-| Envelope rise, ps (`tran`) | 120 max | 58 | 152 | 637 | 55 | unmet, pending |
-| Envelope fall, ps (`tran`) | 120 max | 39 | 46 | 37 | 76 | met |
-| Bit errors (`tran`) | 0 | 0 | 3 | 0 | 0 | unmet, pending |
-| DC power, mW (`tran`) | 120 max | 105.7 |  |  |  | met |
-| PAE, % (`tran`, stretch) | 10 min | 8.0 |  |  |  | stretch, unmet |
-| Input S11, dB (`sp`) | -7 max | -14.4 | -21.0 | -16.8 | -9.5 | met |
-| mu ON (`sp`) | 1 min | 1.020 | 1.024 | 1.024 | 1.016 | met |
-| mu OFF (`sp`) | 1 min | 1.022 | 1.026 | 1.026 | 1.018 | met |
+| ON output, dBm (`tran`, extracted core) | 5 min | 9.47 | 7.03 | 6.39 | 10.77 | met |
+| ON/OFF ratio, dB (`tran`, extracted core) | 25 min | 37.4 | 34.9 | 36.0 | 39.9 | met |
+| Envelope rise, ps (`tran`) | 120 max | 55 | 93 | 72 | 28 | met |
+| Envelope fall, ps (`tran`) | 120 max | 83 | 109 | 72 | 61 | met |
+| Bit errors (`tran`) | 0 | 0 | 0 | 0 | 0 | met |
+| DC power, mW (`tran`) | 120 max | 106.9 |  |  |  | met |
+| PAE, % (`tran`, stretch) | 10 min | 7.8 |  |  |  | stretch, unmet |
+| Input S11, dB (`sp`, extracted core) | -7 max | -17.7 | -16.1 | -17.4 | -9.9 | met |
+| mu ON (`sp`) | 1 min | 1.018 | 1.021 | 1.021 | 1.014 | met |
+| mu OFF (`sp`) | 1 min | 1.017 | 1.021 | 1.021 | 1.014 | met |
 | Detector slope, mV/dB (`detector`) | 20 min | 29.4 | 30.7 | 32.6 | 28.7 | met |
-| Start-up, ns (`startup`) | 500 max | 187 | 216 | 222 | 155 | met |
+| Start-up, ns (`startup`) | 500 max | 187 | 216 | 222 | 154 | met |
 | Loop phase margin, deg (`loops`) | 45 min | 62.7 | 72.3 | 68.5 | 56.9 | met |
 
 Our own rows, from the architecture's budgets and the design review:
 
 | Row (bench) | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Eye opening, % (`tran`) | 70 min | 70.0 | 0.0 | 53.2 | 77.2 | unmet, pending |
-| Pulse shrink, ps (`tran`) | -30 to 30 | 69 | 250 | 109 | 42 | unmet, pending |
-| Lone ON bit, % of ON (`tran`) | 90 min | 97 | 1 | 79 | 105 | unmet, pending |
-| Overshoot, dB (`tran`) | 0.5 max | 1.04 | 0.92 | 1.16 | 0.84 | unmet, pending |
-| CB base kick, mV (`tran`) | 50 max | 97 | 101 | 109 | 84 | unmet, pending |
-| OFF level, dBm (`tran`) | -27 max | -33.3 | -32.9 | -34.9 | -34.3 | met |
-| `vcb` droop, mV (`tran`) | 50 max | 34.5 | 36.4 | 31.6 | 28.5 | met |
-| lv device stress, V (`tran`) | 1.32 max | 1.247 | 1.136 | 1.201 | 1.356 | unmet, pending |
+| Eye opening, % (`tran`) | 70 min | 89.2 | 78.0 | 86.0 | 92.4 | met |
+| Pulse shrink, ps (`tran`) | -30 to 30 | 9 | 39 | 2 | 13 | unmet, pending |
+| Lone ON bit, % of ON (`tran`) | 90 min | 113 | 101 | 115 | 110 | met |
+| Overshoot, dB (`tran`) | 0.5 max | 1.26 | 1.16 | 1.57 | 1.12 | unmet, pending |
+| CB base kick, mV (`tran`) | 50 max | 119 | 130 | 145 | 95 | unmet, pending |
+| OFF level, dBm (`tran`) | -27 max | -27.9 | -27.9 | -29.7 | -29.2 | met |
+| `vcb` droop, mV (`tran`) | 50 max | 18.3 | 19.1 | 15.1 | 14.5 | met |
+| lv device stress, V (`tran`) | 1.32 max | 1.277 | 1.168 | 1.209 | 1.395 | unmet, pending |
 | lv device stress, V (`startup`) | 1.32 max | 1.200 | 1.108 | 1.201 | 1.320 | met |
-| hv device stress, V (`tran`) | 3.3 max | 2.84 | 2.54 | 2.55 | 3.04 | met |
+| hv device stress, V (`tran`) | 3.3 max | 2.90 | 2.76 | 2.83 | 3.10 | met |
 | hv device stress, V (`startup`) | 3.3 max | 2.50 | 2.40 | 2.40 | 2.60 | met |
-| CB Vce, V (`tran`) | 3.3 max | 2.76 | 2.52 | 2.51 | 3.12 | met |
-| CB Vcb, V (`tran`) | 3.5 max | 2.54 | 2.42 | 2.44 | 2.67 | met |
-| CE Vce, V (`tran`) | 1.2 max | 0.80 | 0.83 | 0.72 | 0.75 | met |
-| Driver Vce, V (`tran`) | 2.2 max | 1.60 | 1.59 | 1.53 | 1.56 | met |
-| Other HBT Vce, V (`tran`) | 1.6 max | 1.40 | 1.39 | 1.41 | 1.43 | met |
-| Full scale, dBm (`trim`) | 6.5 to 10.5 | 9.62 | 7.28 | 6.67 | 10.92 | unmet, pending |
-| Output at code 0, dBm (`trim`) | 1.5 max | 3.39 | -0.54 | 0.10 | 4.88 | unmet, pending |
-| Step near 3 dBm, dB (`trim`) | 0.5 max | 0.49 | 0.44 | 0.48 | 0.41 | met |
-| `vcb` follower current, mA (`trim`) | 0 min | 1.09 | 1.06 | 1.04 | 1.19 | met |
-| Driver base current, uA (`trim`) | 0 min | 44.8 | 58.9 | 19.3 | 36.3 | met |
+| CB Vce, V (`tran`) | 3.3 max | 2.77 | 2.42 | 2.48 | 3.10 | met |
+| CB Vcb, V (`tran`) | 3.5 max | 1.97 | 1.75 | 1.65 | 2.27 | met |
+| CE Vce, V (`tran`) | 1.2 max | 0.91 | 0.86 | 0.96 | 0.94 | met |
+| Driver Vce, V (`tran`) | 2.2 max | 1.62 | 1.59 | 1.55 | 1.60 | met |
+| Other HBT Vce, V (`tran`) | 1.6 max | 1.36 | 1.35 | 1.37 | 1.43 | met |
+| Full scale, dBm (`trim`) | 6.5 to 10.5 | 9.54 | 7.05 | 6.50 | 10.97 | unmet, pending |
+| Output at code 0, dBm (`trim`) | 1.5 max | -1.34 | -3.94 | -5.97 | 0.55 | met |
+| Step near 3 dBm, dB (`trim`) | 0.5 max | 0.52 | 0.38 | 0.41 | 0.61 | unmet, pending |
+| `vcb` follower current, mA (`trim`) | 0 min | 1.09 | 1.07 | 1.04 | 1.18 | met |
+| Driver base current, uA (`trim`) | 0 min | 64.4 | 50.7 | 21.7 | 164.3 | met |
 | DAC smallest step, LSB (`dac_codes`) | 0 min | 0.98 | 0.98 | 0.98 | 0.99 | met |
+| Modulator edge skew, ps (`moddrv`) | -30 to 30 | -12.0 | -10.5 | -19.2 | -10.3 | met |
+| Modulator lone bit at a cell, ps (`moddrv`) | 220 to 280 | 245.0 | 226.9 | 249.6 | 251.8 | met |
+| Modulator lv stress, V (`moddrv`) | 1.32 max | 1.276 | 1.168 | 1.209 | 1.395 | unmet, pending |
 | Comparator trip error, dB (`comparator`) | 0.63 max | 0.16 | 0.97 | -0.22 | -0.47 | unmet, pending |
 | Comparator decision, ns (`comparator_cm`) | 1 max | 2.29 | 4.03 | 3.07 | 1.44 | unmet, pending |
 | Comparator wrong probes (`comparator_cm`) | 0 | 0 | 2 | 2 | 0 | unmet, pending |
@@ -90,7 +97,11 @@ Our own rows, from the architecture's budgets and the design review:
 Mismatch rows, 30 fixed seeds at tt: detector offset 5.48 mV (6 mV
 at three sigma, met), DAC smallest step 0.53 LSB over all codes (met),
 comparator offset 19.9 mV (10 mV at three sigma, unmet) and the spread of
-the four cells' currents up to 38 % (10 %, unmet).
+the four cells' currents up to 41.5 % on the extracted core (10 %, unmet).
+
+The drawn core alone (`signoff/legook_core.toml`, same run): DRC clean, LVS
+matched (98 devices, 11 ports), 61,154 um2, 43.7 fF of wiring on `dout` and
+60.2 fF on `col`, and the planted layout fault caught by LVS.
 
 The `tran` bench also prints the edge latency and skew, the `vcb` average
 current and the DC power per supply. The `trim` bench runs five codes (31, 16,
@@ -100,17 +111,23 @@ to settle under the carrier there. The largest step near 3 dBm is read from
 the slope between measured codes. The `loops` bench breaks each loop inside the bias block and
 prints each margin with its unity-gain frequency.
 
+The CI run of commit 1e2be7e took 55 minutes on 8 cores, over the
+30-minute aim: the `trim` bench alone ran about 50 minutes a corner once its
+lower codes were let settle, with its four corners side by side. CI on two cores
+has not been timed.
+
 The operating point of the whole transmitter converges at some corners only by
 ngspice's transient fallback, which ramps the supplies as the start-up bench
 does; signoff notes it for `tran`, `sp`, `trim` and `cell_balance`.
 
 ## Getting started
 
-The machine needs ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT` and
-the sign-off command `signoff`. The first command below installs the Python
+The machine needs ngspice, xschem, Magic, KLayout's Python module (in
+`$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command
+`signoff`. The first command below installs the Python
 packages and runs the transmitter at typical, printing its figures. The second
-passes the tests: the measurement tests, then `signoff run` whole on every
-configuration in `signoff/`.
+passes the tests: the measurement tests, the drawn core and its joined
+extraction, then `signoff run` whole on every configuration in `signoff/`.
 
 ```
 python3 -m pip install numpy scipy scikit-rf pytest && make tt
@@ -168,6 +185,11 @@ note "Level plan and the bias of the power cells" in `doc/`.
 - `vcb` is regulated at 1.36 V with a 1 mA standing bleed, and the `vcb` and
   `vcc_drv` reference loops have a series resistor under their dominant
   capacitors, which gives them their phase margin.
+
+Two records run outside CI: `make crossed` runs the short benches at six
+crossed corners (the record is "Crossed corners" in `doc/`), and
+`make trim-sweep` runs all 32 codes on the carrier, which has not been run
+yet.
 
 Design failures met so far, with their attempts, are in `doc/failures/`, and
 the reviews of the plan in `doc/design_review.rst`.
