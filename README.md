@@ -206,6 +206,8 @@ via on a `vcb` track, which LVS catches.
 
 ![legook_core](doc/legook_core.png)
 
+The picture is generated from the GDS by `layout/plot.py` (`make layout-png`).
+
 The benches simulate the extracted core (capacitance only) in place of its
 schematic. Magic extracts each MOS finger as a device of its own, and the
 benches ran about ten times slower on that netlist, so `make extracted` joins
