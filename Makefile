@@ -62,7 +62,7 @@ build/layout/legook_core.gds: layout/legook_core.tcl layout/kit_cells.py
 	@test -s $@
 
 # the simulated netlist: Magic's extraction with each MOS's fingers joined again,
-# because the benches run ten times slower on one device a finger
+# because the benches run about four times slower on one device a finger
 extracted: build/extracted/legook_core_merged.spice
 
 build/extracted/legook_core_merged.spice: build/layout/legook_core.gds build/xschem/legook_core.spice legook/fingers.py

@@ -1,56 +1,6 @@
 * Legook transmitter, carrier output at every trim code
-.include $ROOT/benches/tx_bench.inc
-
-* SUPPLIES
-Vvcc vcc 0 {vdd}
-Vvddl vddl 0 {vddl}
-
-* CARRIER, -3 dBm available from 50 ohm
-Vrf rf_src 0 dc 0 sin(0 0.4467 60e9)
-Rrf rf_src rf_in 50
-Rload rf_out 0 50
-
-* DATA HIGH
-Vdata data_src 0 {vddl}
-Rdata data_src data_in 50
-
-* CODE, one bit a parameter
-.param bit4=1 bit3=1 bit2=1 bit1=1 bit0=1
-Vcode4 code4_src 0 {vddl * bit4}
-Vcode3 code3_src 0 {vddl * bit3}
-Vcode2 code2_src 0 {vddl * bit2}
-Vcode1 code1_src 0 {vddl * bit1}
-Vcode0 code0_src 0 {vddl * bit0}
-
-.include $ROOT/benches/tx_options.inc
 .control
-set filetype=binary
-
-* Each code starts from its own operating point, and the lower codes run long
-* enough for the current loop to settle, as in the trim bench
-set code = 31
-while $code >= 0
-  let b4 = floor($code / 16)
-  let b3 = floor($code / 8) - 2 * floor($code / 16)
-  let b2 = floor($code / 4) - 2 * floor($code / 8)
-  let b1 = floor($code / 2) - 2 * floor($code / 4)
-  let b0 = $code - 2 * floor($code / 2)
-  alterparam bit4 = $&b4
-  alterparam bit3 = $&b3
-  alterparam bit2 = $&b2
-  alterparam bit1 = $&b1
-  alterparam bit0 = $&b0
-  reset
-  save v(rf_out) @q.xdut.xbias.xqfcb1.qnpn13g2[ie] @q.xdut.xbias.xqfcb2.qnpn13g2[ie]
-  save @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
-  if $code = 31
-    tran 0.4p 6.5n 0 0.4p
-  else
-    tran 0.4p 24n 0 0.4p
-  end
-  write trim_{$code}.raw
-  let next = $code - 1
-  set code = "$&next"
-end
+set codes = ( 31 30 29 28 27 26 25 24 23 22 21 20 19 18 17 16 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1 0 )
 .endc
+.include $ROOT/benches/trim_run.inc
 .end

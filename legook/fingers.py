@@ -1,23 +1,22 @@
 """Merge the fingers of Magic's extracted MOS back into multi-finger devices."""
 
 import argparse
-import re
 import sys
 
-MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos", "sg13_hv_nmos", "sg13_hv_pmos")
+from .netlist import MOS_MODELS, NetlistError, number as spice_number
+
 SUMMED = ("w", "ad", "as", "pd", "ps")
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
-class FingerError(ValueError):
+class FingerError(NetlistError):
     pass
 
 
 def number(text):
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", text)
-    if not match:
-        raise FingerError(f"cannot read the value {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2)]
+    try:
+        return spice_number(text)
+    except NetlistError as error:
+        raise FingerError(str(error)) from error
 
 
 def _join_continuations(lines):
@@ -105,7 +104,7 @@ def main(argv=None):
         if not any(line.lower().startswith(".subckt") for line in lines):
             raise FingerError(f"{args.source} holds no subcircuit")
         merged = merge(lines)
-    except (OSError, FingerError) as error:
+    except (OSError, NetlistError) as error:
         print(f"fingers: {error}", file=sys.stderr)
         return 1
     with open(args.target, "w") as handle:

@@ -11,6 +11,17 @@ class NetlistError(ValueError):
     pass
 
 
+SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "": 1.0}
+
+
+def number(text):
+    """A SPICE value with its scale suffix (4.7f, 0.4u, 1.2e-11); a trailing unit letter F is allowed."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[afpnumk]?)f?", text.lower())
+    if not match:
+        raise NetlistError(f"{text!r} is not a number")
+    return float(match[1]) * SCALE[match[2]]
+
+
 def _logical_lines(text):
     lines = []
     for raw in text.splitlines():

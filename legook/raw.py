@@ -81,11 +81,15 @@ def vector(plot, name):
 
 
 def core_vector(plot, name):
-    """A vector inside the core, by its schematic path or by the extracted core's flat name."""
-    try:
-        return vector(plot, name)
-    except RawError:
-        flat = re.sub(r"(xdut\.xcore\.x(?:cell\d|driver))\.", r"\1_", name)
-        if flat == name:
-            raise
-        return vector(plot, flat)
+    """A vector inside the core, by the extracted core's flat name or else its schematic path.
+
+    The flat name comes first: ngspice writes a saved device that does not exist
+    as zeros, so a schematic path may be present and empty of meaning.
+    """
+    flat = re.sub(r"(xdut\.xcore\.x(?:cell\d|driver))\.", r"\1_", name)
+    if flat != name:
+        try:
+            return vector(plot, flat)
+        except RawError:
+            pass
+    return vector(plot, name)

@@ -2,19 +2,10 @@
 
 import argparse
 import os
-import re
 import sys
 
+from legook.netlist import number
 from legook.report import report
-
-SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "a": 1e-18, "": 1.0}
-
-
-def value(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)([fpnua]?)f?", text.lower())
-    if not match:
-        raise ValueError(f"capacitance {text!r} is not a number")
-    return float(match[1]) * SCALE[match[2]]
 
 
 def wiring_ff(text, cell, nets):
@@ -38,7 +29,7 @@ def wiring_ff(text, cell, nets):
             if len(words) < 4:
                 raise ValueError(f"capacitor line {line!r} is incomplete")
             for net in {words[1].lower(), words[2].lower()} & set(nets):
-                totals[net] += value(words[3]) * 1e15
+                totals[net] += number(words[3]) * 1e15
     if not found:
         raise ValueError(f"no subcircuit {cell}")
     return totals

@@ -70,3 +70,9 @@ def test_core_vector_takes_the_schematic_or_the_extracted_name():
         core_vector(extracted, "v(xdut.xcore.xcell3.bcb)")
     with pytest.raises(RawError):
         core_vector(extracted, "v(xdut.vcb)")
+
+
+def test_core_vector_prefers_the_extracted_name_over_a_zeroed_schematic_one():
+    plot = {"@q.xdut.xcore.xdriver.xq1.qnpn13g2[ib]": np.array([0.0]),
+            "@q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]": np.array([5e-5])}
+    assert core_vector(plot, "@q.xdut.xcore.xdriver.xq1.qnpn13g2[ib]")[0] == 5e-5

@@ -74,3 +74,15 @@ def test_hbt_groups_by_schematic_and_extracted_names():
     assert hbt_group("xdut.xcore.xdriver_xq1") == "drv"
     assert hbt_group("xdut.xcore.xdriver.xq1") == "drv"
     assert hbt_group("xdut.xbias.xqpa1") == "other"
+
+
+def test_spice_numbers_with_their_suffixes():
+    from legook.netlist import number
+    assert number("4.7f") == pytest.approx(4.7e-15)
+    assert number("0.4u") == pytest.approx(0.4e-6)
+    assert number("1.215e-11") == pytest.approx(1.215e-11)
+    assert number("2MEG") == pytest.approx(2e6)
+    assert number("3m") == pytest.approx(3e-3)
+    for garbled in ("4x4", "", "u", "1.2.3p"):
+        with pytest.raises(NetlistError):
+            number(garbled)

@@ -210,7 +210,7 @@ The picture is generated from the GDS by `layout/plot.py` (`make layout-png`).
 
 The benches simulate the extracted core (capacitance only) in place of its
 schematic. Magic extracts each MOS finger as a device of its own, and the
-benches ran about ten times slower on that netlist, so `make extracted` joins
+benches ran about four times slower on that netlist, so `make extracted` joins
 the fingers of each MOS again (`legook/fingers.py`) and `signoff/legook.toml`
 names the joined netlist. The output choke was retuned for the wiring that
 the drawing adds on `col`.
