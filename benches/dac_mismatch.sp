@@ -25,7 +25,9 @@ Vitrim i_trim itrim_load 0
 Xmload itrim_load itrim_load 0 0 sg13_hv_nmos w=80u l=2u ng=8 m=1
 Rrf rf_out 0 50
 
-.options reltol=1e-4
+* The transmitter's Newton settings: with the plain ones, the step from code 0 to code 1
+* failed at ss_cold and the transient fallback left the converter off for the codes after it.
+.options reltol=1e-4 gmin=1e-11 itl1=400 itl2=400 itl6=100
 .nodeset v(i_trim)=1.2
 
 .control
@@ -63,7 +65,10 @@ let steps = (level[1,31] - level[0,30]) / lsb
 let step_min_lsb = vecmin(steps)
 let step_max_lsb = vecmax(steps)
 let falling_steps = length(steps) * mean(steps le 0)
-print itrim_code0_ua itrim_code31_ua step_min_lsb step_max_lsb falling_steps
+let step_db = 20 * log10(level[1,31] / level[0,30])
+let step_db_min = vecmin(step_db)
+let step_db_max = vecmax(step_db)
+print itrim_code0_ua itrim_code31_ua step_min_lsb step_max_lsb falling_steps step_db_min step_db_max
 print level
 .endc
 .end

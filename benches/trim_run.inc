@@ -27,11 +27,11 @@ Vcode0 code0_src 0 {vddl * bit0}
 set filetype=binary
 
 * Each code starts from its own operating point, because the DAC takes some
-* 30 ns to settle after a code step. The carrier then moves the cells' current
-* loop, which settles within 6.5 ns at full scale but takes some 20 ns at the
-* lower codes, where its gain is lower. A reset clears the saves, so each run
-* names them. The driver is probed by the drawn core's flat name, because ngspice
-* saves a device that does not exist as zeros.
+* 50 ns to settle after a code step. The carrier's start then moves the cells'
+* current loop and heats the HBTs, whose thermal time constant is about 5 ns, so
+* every code runs 24 ns and is read at its end. A reset clears the saves, so
+* each run names them. The driver is probed by the drawn core's flat name,
+* because ngspice saves a device that does not exist as zeros.
 foreach code $codes
   let b4 = floor($code / 16)
   let b3 = floor($code / 8) - 2 * floor($code / 16)
@@ -46,11 +46,7 @@ foreach code $codes
   reset
   save v(rf_out) @q.xdut.xbias.xqfcb1.qnpn13g2[ie] @q.xdut.xbias.xqfcb2.qnpn13g2[ie]
   save @q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]
-  if $code = 31
-    tran 0.4p 6.5n 0 0.4p
-  else
-    tran 0.4p 24n 0 0.4p
-  end
+  tran 0.4p 24n 0 0.4p
   write trim_{$code}.raw
 end
 .endc

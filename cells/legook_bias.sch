@@ -5,16 +5,16 @@ V {}
 S {}
 E {}
 T {CURRENT LOOP} -60 -260 0 0 0.4 0.4 {}
-T {The cells' total cascode current flows through RTOP and i_trim sinks through RREF, 30 times RTOP.} -60 -230 0 0 0.2 0.2 {}
+T {The cells' total cascode current flows through RTOP and i_trim sinks through RREF, 33 times RTOP.} -60 -230 0 0 0.2 0.2 {}
 T {MCB compares the two drops and moves hold, and so vb_pa, until they are equal, under drive too.} -60 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RTOP w=5e-6 l=1.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=30}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=RTOP w=5e-6 l=1.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=33}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vcc}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=vcc_pa}
-T {30 units of 92 ohm in parallel, 3.1 ohm, 69 mV at 22.5 mA} 90 -10 0 0 0.2 0.2 {}
+T {33 units of 92 ohm in parallel, 2.8 ohm, 68 mV at 24 mA} 90 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 120 0 0 {name=RREF w=5e-6 l=1.5e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 90 0 0 {name=l3 lab=vcc}
 C {lab_pin.sym} 0 150 0 0 {name=l4 lab=ref_top}
-T {one unit of RTOP, so the cells carry 30 times i_trim} 90 110 0 0 0.2 0.2 {}
+T {one unit of RTOP, so the cells carry 33 times i_trim} 90 110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 400 0 0 {name=MTRIM1 l=2u w=80u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 370 0 0 {name=l7 lab=i_trim}
 C {lab_pin.sym} 180 400 0 1 {name=l8 lab=i_trim}
@@ -53,7 +53,7 @@ C {lab_pin.sym} 220 1010 0 0 {name=l23 lab=vcc}
 C {lab_pin.sym} 180 1040 0 1 {name=l24 lab=pbias}
 C {lab_pin.sym} 220 1070 0 0 {name=l25 lab=loop_n}
 C {lab_pin.sym} 220 1040 0 0 {name=l26 lab=vcc}
-T {eight times the 25 uA feed, so hold slews at 200 mV/ns} 290 1030 0 0 0.2 0.2 {}
+T {eight times the 25 uA feed, so hold slews at 400 mV/ns} 290 1030 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1200 0 0 {name=MLN l=6u w=96u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 0 {name=l27 lab=loop_n}
 C {lab_pin.sym} 180 1200 0 1 {name=l28 lab=loop_n}
@@ -70,10 +70,10 @@ C {lab_pin.sym} 220 1490 0 0 {name=l35 lab=hold}
 C {lab_pin.sym} 180 1520 0 1 {name=l36 lab=loop_n}
 C {lab_pin.sym} 220 1550 0 0 {name=l37 lab=gnd}
 C {lab_pin.sym} 220 1520 0 0 {name=l38 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 0 1680 0 0 {name=CHOLD model=cap_cmim w=25e-6 l=25e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1680 0 0 {name=CHOLD model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1650 0 0 {name=l39 lab=hold}
 C {lab_pin.sym} 0 1710 0 0 {name=l40 lab=gnd}
-T {0.94 pF, dominant pole of the current loop} 290 1670 0 0 0.2 0.2 {}
+T {0.49 pF, dominant pole of the current loop} 290 1670 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 1840 0 0 {name=CPA1 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1810 0 0 {name=l43 lab=vcc_pa}
 C {lab_pin.sym} 0 1870 0 0 {name=l44 lab=gnd}
@@ -465,3 +465,7 @@ C {iopin.sym} -300 160 0 0 {name=p5 lab=vcb}
 C {iopin.sym} -300 200 0 0 {name=p6 lab=vcc_pa}
 C {iopin.sym} -300 220 0 0 {name=p9 lab=vcc}
 C {iopin.sym} -300 240 0 0 {name=p7 lab=gnd}
+C {sg13g2_pr/cap_cmim.sym} -400 760 0 0 {name=CSR model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} -400 730 0 0 {name=l90 lab=vcc}
+C {lab_pin.sym} -400 790 0 0 {name=l91 lab=sense_ref}
+T {2.4 pF holds the pair's gates to vcc, so the sensed edge cannot pull them through Cgs, a doublet near 60 MHz} -310 750 0 0 0.2 0.2 {}

@@ -104,12 +104,14 @@ matched (98 devices, 11 ports), 61,154 um2, 43.7 fF of wiring on `dout` and
 60.2 fF on `col`, and the planted layout fault caught by LVS.
 
 The `tran` bench also prints the edge latency and skew, the `vcb` average
-current and the DC power per supply. The `trim` bench runs five codes (31, 16,
-8, 4, 0), each from its own operating point; full scale runs 6.5 ns of carrier
-and the lower codes 24 ns, because the cells' current loop takes about 20 ns
-to settle under the carrier there. The largest step near 3 dBm is read from
-the slope between measured codes. The `loops` bench breaks each loop inside the bias block and
-prints each margin with its unity-gain frequency.
+current and the DC power per supply. The `trim` bench runs four codes (31, 16,
+8, 0), each from its own operating point for 24 ns of carrier: the carrier's
+start moves the cells' current loop and heats the HBTs (the kit's thermal time
+constant is about 5 ns), and full scale drifts down by several tenths of a dB
+as they heat. Because the DAC steps are nearly equal in dB, the largest step
+near 3 dBm is read from the slope between the measured codes. The `loops`
+bench breaks each loop inside the bias block and prints each margin with its
+unity-gain frequency.
 
 The CI run of commit 1e2be7e took 55 minutes on 8 cores, over the
 30-minute aim: the `trim` bench alone ran about 50 minutes a corner once its
@@ -167,9 +169,19 @@ note "Level plan and the bias of the power cells" in `doc/`.
   to `vcc_pa` through a dump CB device, with the bases switched in antiphase.
   The CE device never saturates, so its operating point does not depend on the
   data.
-- A loop holds the cells' total current at 30 times `i_trim`: 30 units of rppd
+- A loop holds the cells' total current at 33 times `i_trim`: 33 units of rppd
   carry it from `vcc` to `vcc_pa`, one unit carries `i_trim`, and a common-gate
   pair drives the `vb_pa` followers until the two drops are equal.
+- The DAC keeps its binary sinks and always-on offset sink, but their sum
+  drives an exponential converter (a PTAT unit across rppd under the emitters
+  of a matched pair), so each code raises `i_trim` by about 0.3 dB at every
+  corner and temperature and the output steps near 3 dBm stay small wherever
+  that level falls in the code range. An rhigh and rsil resistor in the
+  converter cancels most of the spread of rppd's sheet resistance in the
+  full-scale current.
+- The current loop's dominant pole is 0.49 pF on its hold node, and a 2.4 pF MIM
+  ties the common-gate pair's gates to `vcc`, so the sensed edge cannot pull
+  them along through the gate capacitance.
 - The driver's reference takes 0.45 of `i_trim`, so the drive follows the code
   too, and a 10 ohm emitter resistor keeps its electrothermal loop gain well
   below one.

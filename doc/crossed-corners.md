@@ -276,3 +276,18 @@ the extracted core of commit b7f3c64.
 All met. `tran`, `trim` and `moddrv` were not rerun at the crossed corners on
 the drawn core, so the trim step at tt_passives_fast stays listed, read with
 the earlier, unsettled trim bench.
+
+## The trim step with the exponential DAC
+
+Once the DAC's steps were made nearly equal in dB, we reran `trim` at
+tt_passives_fast on the extracted core, with the cells at 30 times `i_trim`,
+full scale read after 6.5 ns and the lower codes after 24 ns:
+
+| Code | 31 | 16 | 8 | 4 | 0 |
+|---|---|---|---|---|---|
+| Output, dBm | 9.13 | 4.97 | 2.21 | 0.72 | -0.83 |
+
+The step near 3 dBm is 0.37 dB, met, so the crossed trim step is no longer
+listed. The other crossed corners were not rerun with the new DAC, the faster
+current loop or the 24 ns full-scale reading.
+
