@@ -166,9 +166,9 @@ circuit's own runs are listed with it (F1 to F7).
      - Serious (pout_on, trim range)
      - L-match interstage peaking at 55 to 59 GHz; CE current steered to a
        dump device so the CE never saturates; the cells' total current held
-       by a loop at 37 times ``i_trim`` (see the level plan note).
+       by a loop at 33 times ``i_trim`` (see the level plan note).
      - ``sp`` prints ``s21_on_db`` and the rows ``s11``, ``mu_on``,
-       ``mu_off``; ``trim`` prints the output at six codes, rows
+       ``mu_off``; ``trim`` prints the output at four codes, rows
        ``trim_range``, ``trim_step`` and ``pout_window``.
    * - F2, T1
      - The pull-up's gate edge kicks the CB base above ``vcb`` whatever the
@@ -251,9 +251,11 @@ circuit's own runs are listed with it (F1 to F7).
    * - T5
      - A 32-code carrier sweep at every corner costs about 50 CPU minutes.
      - Moderate (CI time)
-     - ``trim`` runs five codes, each from its own operating point; the codes
-       below full scale run 24 ns, because the cells' current loop takes
-       about 20 ns to settle under the carrier there. The DAC's monotonicity
-       comes from its DC bench under mismatch. ``make trim-sweep`` runs all
-       32 codes outside CI, about five CPU hours a corner; not run yet.
+     - ``trim`` runs four codes, each from its own operating point for 24 ns,
+       because the carrier's start moves the cells' current loop and heats
+       the HBTs (thermal time constant about 5 ns). The DAC's steps are
+       nearly equal in dB, so the slope between measured codes gives the step
+       near 3 dBm, and its monotonicity comes from its DC bench under
+       mismatch. ``make trim-sweep`` runs all 32 codes outside CI, about six
+       CPU hours a corner; not run yet.
      - ``dac_mismatch`` (row ``dac_monotonic_mismatch``), ``trim``.

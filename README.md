@@ -36,7 +36,7 @@ blocks that are not drawn beside it; its notes name those blocks, and the
 core in each run's netlist is the joined extraction.
 
 The figures below are from the whole CI run (`.ci/run` on a clean clone) of
-commit 1e2be7e. The `tran` bench sends the
+commit 24afcb8. The `tran` bench sends the
 hardest cases of PRBS-7 at 4 Gb/s (the longest OFF run, a lone ON bit, the
 longest ON run, a lone OFF bit, alternating bits) after an 8 ns ON preamble in
 which the current loop settles under drive, with a -3 dBm carrier and the
@@ -44,46 +44,48 @@ full-scale code.
 
 | Row (bench) | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| ON output, dBm (`tran`, extracted core) | 5 min | 9.47 | 7.03 | 6.39 | 10.77 | met |
-| ON/OFF ratio, dB (`tran`, extracted core) | 25 min | 37.4 | 34.9 | 36.0 | 39.9 | met |
-| Envelope rise, ps (`tran`) | 120 max | 55 | 93 | 72 | 28 | met |
+| ON output, dBm (`tran`, extracted core) | 5 min | 9.45 | 7.09 | 6.50 | 10.35 | met |
+| ON/OFF ratio, dB (`tran`, extracted core) | 25 min | 37.4 | 35.1 | 36.1 | 39.8 | met |
+| Envelope rise, ps (`tran`) | 120 max | 56 | 95 | 76 | 31 | met |
 | Envelope fall, ps (`tran`) | 120 max | 83 | 109 | 72 | 61 | met |
 | Bit errors (`tran`) | 0 | 0 | 0 | 0 | 0 | met |
-| DC power, mW (`tran`) | 120 max | 106.9 |  |  |  | met |
+| DC power, mW (`tran`) | 120 max | 106.5 |  |  |  | met |
 | PAE, % (`tran`, stretch) | 10 min | 7.8 |  |  |  | stretch, unmet |
-| Input S11, dB (`sp`, extracted core) | -7 max | -17.7 | -16.1 | -17.4 | -9.9 | met |
-| mu ON (`sp`) | 1 min | 1.018 | 1.021 | 1.021 | 1.014 | met |
-| mu OFF (`sp`) | 1 min | 1.017 | 1.021 | 1.021 | 1.014 | met |
+| Input S11, dB (`sp`, extracted core) | -7 max | -17.8 | -16.2 | -17.2 | -9.8 | met |
+| mu ON (`sp`) | 1 min | 1.017 | 1.020 | 1.020 | 1.014 | met |
+| mu OFF (`sp`) | 1 min | 1.017 | 1.020 | 1.020 | 1.014 | met |
 | Detector slope, mV/dB (`detector`) | 20 min | 29.4 | 30.7 | 32.6 | 28.7 | met |
-| Start-up, ns (`startup`) | 500 max | 187 | 216 | 222 | 154 | met |
-| Loop phase margin, deg (`loops`) | 45 min | 62.7 | 72.3 | 68.5 | 56.9 | met |
+| Start-up, ns (`startup`) | 500 max | 182 | 212 | 208 | 153 | met |
+| Loop phase margin, deg (`loops`) | 45 min | 77.1 | 77.8 | 79.8 | 69.7 | met |
 
 Our own rows, from the architecture's budgets and the design review:
 
 | Row (bench) | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Eye opening, % (`tran`) | 70 min | 89.2 | 78.0 | 86.0 | 92.4 | met |
-| Pulse shrink, ps (`tran`) | -30 to 30 | 9 | 39 | 2 | 13 | unmet, pending |
-| Lone ON bit, % of ON (`tran`) | 90 min | 113 | 101 | 115 | 110 | met |
-| Overshoot, dB (`tran`) | 0.5 max | 1.26 | 1.16 | 1.57 | 1.12 | unmet, pending |
+| Eye opening, % (`tran`) | 70 min | 89.6 | 77.6 | 85.6 | 92.4 | met |
+| Pulse shrink, ps (`tran`) | -30 to 30 | 8 | 40 | 2 | 13 | unmet, pending |
+| Lone ON bit, % of ON (`tran`) | 90 min | 114 | 101 | 117 | 110 | met |
+| Overshoot, dB (`tran`) | 0.5 max | 1.26 | 1.23 | 1.64 | 1.10 | unmet, pending |
 | CB base kick, mV (`tran`) | 50 max | 119 | 130 | 145 | 95 | unmet, pending |
-| OFF level, dBm (`tran`) | -27 max | -27.9 | -27.9 | -29.7 | -29.2 | met |
-| `vcb` droop, mV (`tran`) | 50 max | 18.3 | 19.1 | 15.1 | 14.5 | met |
+| OFF level, dBm (`tran`) | -27 max | -27.9 | -28.0 | -29.6 | -29.5 | met |
+| `vcb` droop, mV (`tran`) | 50 max | 18.3 | 19.2 | 15.1 | 14.5 | met |
 | lv device stress, V (`tran`) | 1.32 max | 1.277 | 1.168 | 1.209 | 1.395 | unmet, pending |
-| lv device stress, V (`startup`) | 1.32 max | 1.200 | 1.108 | 1.201 | 1.320 | met |
-| hv device stress, V (`tran`) | 3.3 max | 2.90 | 2.76 | 2.83 | 3.10 | met |
+| lv device stress, V (`startup`) | 1.32 max | 1.200 | 1.108 | 1.202 | 1.320 | met |
+| hv device stress, V (`tran`) | 3.3 max | 2.90 | 2.76 | 2.83 | 3.05 | met |
 | hv device stress, V (`startup`) | 3.3 max | 2.50 | 2.40 | 2.40 | 2.60 | met |
-| CB Vce, V (`tran`) | 3.3 max | 2.77 | 2.42 | 2.48 | 3.10 | met |
-| CB Vcb, V (`tran`) | 3.5 max | 1.97 | 1.75 | 1.65 | 2.27 | met |
-| CE Vce, V (`tran`) | 1.2 max | 0.91 | 0.86 | 0.96 | 0.94 | met |
-| Driver Vce, V (`tran`) | 2.2 max | 1.62 | 1.59 | 1.55 | 1.60 | met |
-| Other HBT Vce, V (`tran`) | 1.6 max | 1.36 | 1.35 | 1.37 | 1.43 | met |
-| Full scale, dBm (`trim`) | 6.5 to 10.5 | 9.54 | 7.05 | 6.50 | 10.97 | unmet, pending |
-| Output at code 0, dBm (`trim`) | 1.5 max | -1.34 | -3.94 | -5.97 | 0.55 | met |
-| Step near 3 dBm, dB (`trim`) | 0.5 max | 0.52 | 0.38 | 0.41 | 0.61 | unmet, pending |
-| `vcb` follower current, mA (`trim`) | 0 min | 1.09 | 1.07 | 1.04 | 1.18 | met |
-| Driver base current, uA (`trim`) | 0 min | 64.4 | 50.7 | 21.7 | 164.3 | met |
-| DAC smallest step, LSB (`dac_codes`) | 0 min | 0.98 | 0.98 | 0.98 | 0.99 | met |
+| CB Vce, V (`tran`) | 3.3 max | 2.78 | 2.43 | 2.50 | 3.11 | met |
+| CB Vcb, V (`tran`) | 3.5 max | 1.98 | 1.75 | 1.65 | 2.26 | met |
+| CE Vce, V (`tran`) | 1.2 max | 0.91 | 0.85 | 0.96 | 0.94 | met |
+| Driver Vce, V (`tran`) | 2.2 max | 1.61 | 1.59 | 1.54 | 1.60 | met |
+| Other HBT Vce, V (`tran`) | 1.6 max | 1.36 | 1.35 | 1.37 | 1.36 | met |
+| Full scale, dBm (`trim`) | 6.5 to 10.5 | 9.27 | 7.07 | 6.20 | 10.02 | unmet, pending |
+| Output at code 0, dBm (`trim`) | 1.5 max | 0.51 | -1.45 | -3.69 | 1.47 | met |
+| Step near 3 dBm, dB (`trim`) | 0.5 max | 0.36 | 0.33 | 0.36 | 0.32 | met |
+| `vcb` follower current, mA (`trim`) | 0 min | 1.11 | 1.07 | 1.04 | 1.22 | met |
+| Driver base current, uA (`trim`) | 0 min | 78.4 | 53.7 | 24.6 | 128.4 | met |
+| DAC smallest step, LSB (`dac_codes`) | 0 min | 0.58 | 0.59 | 0.58 | 0.57 | met |
+| DAC largest step, dB (`dac_codes`) | 0.35 max | 0.30 | 0.29 | 0.30 | 0.31 | met |
+| DAC settling after a code step, ns (`dac_codes`) | 80 max | 55 | 64 | 55 | 50 | met |
 | Modulator edge skew, ps (`moddrv`) | -30 to 30 | -12.0 | -10.5 | -19.2 | -10.3 | met |
 | Modulator lone bit at a cell, ps (`moddrv`) | 220 to 280 | 245.0 | 226.9 | 249.6 | 251.8 | met |
 | Modulator lv stress, V (`moddrv`) | 1.32 max | 1.276 | 1.168 | 1.209 | 1.395 | unmet, pending |
@@ -94,10 +96,10 @@ Our own rows, from the architecture's budgets and the design review:
 | Comparator offset, thp 1.0 V, mV (`comparator_cm`) | 10 max | -0.2 | -0.1 | -3.1 | -1.2 | met |
 | Comparator lv stress, V (`comparator_cm`) | 1.32 max | 1.250 | 1.122 | 1.159 | 1.378 | unmet, pending |
 
-Mismatch rows, 30 fixed seeds at tt: detector offset 5.48 mV (6 mV
-at three sigma, met), DAC smallest step 0.53 LSB over all codes (met),
-comparator offset 19.9 mV (10 mV at three sigma, unmet) and the spread of
-the four cells' currents up to 41.5 % on the extracted core (10 %, unmet).
+Mismatch rows, 30 fixed seeds at tt: detector offset 5.48 mV (6 mV at three
+sigma, met), DAC smallest step 0.52 LSB over all codes (met), comparator offset
+19.9 mV (10 mV at three sigma, unmet) and the spread of the four cells'
+currents up to 41.4 % on the extracted core (10 %, unmet).
 
 The drawn core alone (`signoff/legook_core.toml`, same run): DRC clean, LVS
 matched (98 devices, 11 ports), 61,154 um2, 43.7 fF of wiring on `dout` and
@@ -113,10 +115,13 @@ near 3 dBm is read from the slope between the measured codes. The `loops`
 bench breaks each loop inside the bias block and prints each margin with its
 unity-gain frequency.
 
-The CI run of commit 1e2be7e took 55 minutes on 8 cores, over the
-30-minute aim: the `trim` bench alone ran about 50 minutes a corner once its
-lower codes were let settle, with its four corners side by side. CI on two cores
-has not been timed.
+CI is over its time aims of 30 minutes on 8 cores and 100 minutes on 2 cores.
+The run of commit 24afcb8 took 78 minutes pinned to six cores
+(`taskset -c 2-7`), while a two-core run of the earlier commit f32f4bc held
+the other two; its `trim` bench ran 50 to 63 minutes a corner, since every code
+now runs 24 ns of carrier. The two-core run (`taskset -c 0,1`) of commit
+f32f4bc, whose `trim` bench ran five codes for 102.5 ns in all, took 161
+minutes. A run on all 8 cores alone has not been timed since.
 
 The operating point of the whole transmitter converges at some corners only by
 ngspice's transient fallback, which ramps the supplies as the start-up bench

@@ -59,11 +59,11 @@ device beside each CB device takes the CE current in the OFF state, so the CE
 device never saturates and its operating point does not depend on the data.
 The recovery question disappears. A slow loop can then hold the total cascode
 current at a multiple of `i_trim`, sensed where it is largest and least
-disturbed: a 3.1 ohm resistor between `vcc` and the cells' supply `vcc_pa`,
-compared with `i_trim` in a matched resistor 30 times larger. The sense costs
-about 70 mV of the collector swing. The loop corrects the rectified current
-under drive within about 5 ns, which a calibration with a settling wait of
-several 10 ns clocks absorbs.
+disturbed: a 2.8 ohm resistor between `vcc` and the cells' supply `vcc_pa`,
+compared with `i_trim` in a matched resistor 33 times larger. The sense costs
+about 70 mV of the collector swing. Under drive the loop and the HBTs' own
+heating (a thermal time constant of about 5 ns) take some 20 ns to settle,
+which a calibration with a settling wait of several 10 ns clocks absorbs.
 
 We chose the last. At ss_hot and ff_cold it holds the current whatever beta
 and the drive; the emitter sink would do the same but needs a new `vcb`
@@ -78,7 +78,7 @@ regulator, and the other two fail at one of the two corners.
 | Driver bias | replica fed with 0.45 of `i_trim`, followers on a low-impedance feed | the drive follows the code, so the cells' compression does not deepen at low codes |
 | Interstage | 15 pH shunt coil to `vcc_drv`, 0.18 pF series MIM at each cell | an L-match to the driver that peaks at 55 to 59 GHz and loses 20 dB or more below 20 GHz |
 | Cells | CE Nx 4 near peak fT, CB and dump CB Nx 8 | the smaller CE gives the gain at ss_hot; Nx 4 CB devices heat by 24 K and stall the operating point |
-| Cell current | 30 times `i_trim`, 22.5 mA at full scale at tt | about 9 dBm at tt with the cells compressed |
+| Cell current | 33 times `i_trim`, 24 mA at full scale at tt | about 9 dBm at tt with the cells compressed |
 
 The small-signal response of the `sp` bench peaks at 59, 55, 57 and 59 GHz at
 tt, ss_hot, ss_cold and ff_cold, and the gain at 60 GHz is within 0.9 dB of the
