@@ -20,6 +20,8 @@ devices, whose output then drifts back as they cool. The bench needs about
 
 ## Attempt: a faster current loop
 
+The hold capacitor alone cut to 0.23 pF gave 151 MHz at ff_cold but only
+44.5 degrees, under the 45-degree row, so the loop needed another change first.
 The loop gain showed a doublet near 60 MHz: the sense edge pulls the common
 gates of MCA and MCB along through MCB's gate capacitance. A 2.4 pF MIM from
 those gates to `vcc` removes it, and the hold capacitor drops to 0.49 pF
