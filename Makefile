@@ -51,23 +51,36 @@ crossed: netlist layout extracted
 	signoff sim benches/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) --samples 0 -j 2 --out $(CROSSED_OUT)
 
 # drawn core: the kit's PCells, then Magic's script
-.PHONY: layout layout-png extracted
+.PHONY: layout layout-png extracted line-model
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/legook_core.gds
 
+# the script writes the drawn core and its split view, in which each line is cut out
 build/layout/legook_core.gds: layout/legook_core.tcl layout/kit_cells.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/legook_core.tcl $@ < /dev/null
-	@test -s $@
+	@test -s $@ && test -s build/layout/legook_core_split.gds
 
-# the simulated netlist: Magic's extraction with each MOS's fingers joined again,
+# the simulated netlist: Magic's extraction of the split view against the schematic
+# with its lines joined up, the lines put back, and each MOS's fingers joined again,
 # because the benches run about four times slower on one device a finger
 extracted: build/extracted/legook_core_merged.spice
 
-build/extracted/legook_core_merged.spice: build/layout/legook_core.gds build/xschem/legook_core.spice legook/fingers.py
-	signoff extract signoff/legook_core.toml legook_core
-	$(PYTHON) -m legook.fingers build/extracted/legook_core.spice $@
+build/split/legook_core.spice: build/xschem/legook_core.spice legook/segments.py
+	@mkdir -p build/split
+	$(PYTHON) -m legook.segments join $< $@
+
+build/extracted/legook_core_merged.spice: build/layout/legook_core.gds build/split/legook_core.spice build/xschem/legook_core.spice legook/segments.py legook/fingers.py
+	@mkdir -p build/extracted
+	signoff extract layout/split.toml legook_core --to build/split/extracted
+	$(PYTHON) -m legook.segments restore build/split/extracted/legook_core.spice build/extracted/legook_core_lines.spice \
+	  --schematic build/xschem/legook_core.spice
+	$(PYTHON) -m legook.fingers build/extracted/legook_core_lines.spice $@
+
+# the lines' model, from scikit-rf's microstrip; committed, and checked in the tests
+line-model: legook/line.py
+	$(PYTHON) -m legook.line spice/legook_line.spice
 
 # picture of the drawn core for the docs; needs Python with the klayout module
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)

@@ -39,6 +39,8 @@ set edge [expr {2 * $col_w + 1.5 * $col_gap + 10.0}]
 
 set out [lindex $argv end]
 set kit [file join [file dirname $out] kit_cells.gds]
+set markers [file join [file dirname $out] line_markers.gds]
+set split "[file rootname $out]_split.gds"
 
 # KIT CELLS
 set specs [list q_drv=npn13G2:Nx=$drv_nx q_ce=npn13G2:Nx=$ce_nx q_cb=npn13G2:Nx=$cb_nx q_lo=npn13G2:Nx=1]
@@ -72,6 +74,11 @@ proc stack {low high x1 y1 x2 y2} {
         set grow [expr {$level == 6 && $low < 6 ? 0.5 : 0.1}]
         rect metal$level [expr {$x1 - $grow}] [expr {$y1 - $grow}] [expr {$x2 + $grow}] [expr {$y2 + $grow}]
     }
+}
+
+proc label_net {name layer x y} {
+    box [snap [expr {$x - 0.1}]] [snap [expr {$y - 0.1}]] [snap [expr {$x + 0.1}]] [snap [expr {$y + 0.1}]]
+    label $name c $layer
 }
 
 proc place {cell x y {orient 0}} {
@@ -163,10 +170,9 @@ set strap(sw_n)   {60.0 62.0}
 set strap(vcc)    {63.0 65.0}
 set strap(vcb)    {66.0 68.0}
 set strap(gnd)    {69.0 71.0}
-set out2_y {44.0 48.0}
-set out1_y {52.0 56.0}
-set in2_y {-8.0 -4.0}
-set in1_y {-16.0 -12.0}
+set out_start 38.6       ;# each cell's output line leaves its col stack here
+set in_start 0.4         ;# and its input line its input MIM's contact
+set mim_base 58.0
 
 # CELL COLUMN
 load legook_core_column -silent
@@ -184,7 +190,7 @@ foreach name [array names tracks] { set reach($name) {} }
 # input MIM, bias resistor and CE device
 cap $cap_in $xc 7.0
 top_plate $cap_in $xc 7.0
-rect metal7 [expr {$xc - 3.0}] [lindex $in2_y 1] [expr {$xc + 3.0}] [expr {7.0 + $cap_in / 2.0 - 0.5}]
+rect metal7 [expr {$xc - 3.0}] $in_start [expr {$xc + 3.0}] [expr {7.0 + $cap_in / 2.0 - 0.5}]
 place r_vb_pa 31.5 3.0
 rect metal1 31.52 0.0 33.48 2.87
 stack 1 2 31.6 [lindex $strap(vb_pa) 0] 33.4 [lindex $strap(vb_pa) 1]
@@ -194,7 +200,7 @@ set ce_x [expr {$xc - ($ce_nx - 1) * 0.925}]
 place q_ce $ce_x 19.5
 rect metal1 22.7 14.0 25.3 18.48
 stack 1 5 22.7 14.0 25.3 16.6
-rect metal5 22.7 12.5 25.3 16.6
+rect metal5 22.7 [expr {7.0 + $cap_in / 2.0}] 25.3 16.6
 
 # CE emitter to the base MIMs' bottom plates (gnd), both sides
 rect metal2 13.0 18.715 35.0 20.27
@@ -239,7 +245,7 @@ foreach k {0.5 2.5 4.5 6.5} {
 }
 rect metal1 5.3 34.8 20.0 36.4
 stack 1 7 10.4 35.4 14.95 37.5
-rect metal7 [expr {$col_x - $rf_w / 2}] 35.4 [expr {$col_x + $rf_w / 2}] [lindex $out2_y 0]
+rect metal7 [expr {$col_x - $rf_w / 2}] 35.4 [expr {$col_x + $rf_w / 2}] $out_start
 
 # dump collector to the vcc_pa strap
 rect metal1 27.925 33.02 42.725 40.5
@@ -326,7 +332,7 @@ rect via1 [expr {$qlo_x - 0.3}] $y1 [expr {$qlo_x + 0.3}] $y2
 set vlo_x 39.3
 
 # MIMS over the switches: C3 (vcb), C4 (vcc_pa), CLO (vlo)
-set c3_y [expr {[lindex $out1_y 1] + 2.0 + $cap_decap / 2.0}]
+set c3_y [expr {$mim_base + $cap_decap / 2.0}]
 set c4_y [expr {$c3_y + $cap_decap + 2.4}]
 set clo_x [expr {$xc - 4.0}]
 set clo_y [expr {$c4_y + $cap_decap / 2.0 + 2.4 + $cap_lo / 2.0}]
@@ -384,40 +390,98 @@ foreach net {vcc_pa sw_n vcc vcb gnd} {
 lassign $strap(vb_pa) s1 s2
 rect metal2 [expr {-$edge}] $s1 $edge $s2
 
-# H-TREES: level 2 joins a pair of columns, level 1 joins the pairs
-proc tree {xs bar2 bar1 width} {
-    lassign [lsort -real $xs] a b c d
+# LINES: each RF segment is the kit's two-terminal inductor device, so that LVS
+# keeps the node at each end of it. Its TopMetal2 runs from pin to pin inside
+# the IND marker, and the T-junctions and leads between segments lie outside.
+proc segment {name net_a net_b width points} {
+    global segments
     set half [expr {$width / 2.0}]
-    set low [expr {min([lindex $bar1 0], [lindex $bar2 0])}]
-    set high [expr {max([lindex $bar1 1], [lindex $bar2 1])}]
-    foreach {p q} [list $a $b $c $d] {
-        set mid [expr {($p + $q) / 2.0}]
-        rect metal7 [expr {$p - $half}] [lindex $bar2 0] [expr {$q + $half}] [lindex $bar2 1]
-        rect metal7 [expr {$mid - $half}] $low [expr {$mid + $half}] $high
-        lappend mids $mid
+    set last [expr {[llength $points] / 2 - 1}]
+    set length 0.0
+    set boxes {}
+    for {set k 0} {$k < $last} {incr k} {
+        lassign [lrange $points [expr {2 * $k}] [expr {2 * $k + 3}]] x1 y1 x2 y2
+        set grow1 [expr {$k > 0 ? $half : 0.0}]
+        set grow2 [expr {$k < $last - 1 ? $half : 0.0}]
+        set leg [expr {abs($x2 - $x1) + abs($y2 - $y1)}]
+        set length [expr {$length + $leg}]
+        if {$y1 == $y2} {
+            set sign [expr {$x2 > $x1 ? 1 : -1}]
+            lappend boxes [list [expr {$x1 - $sign * $grow1}] [expr {$y1 - $half}] [expr {$x2 + $sign * $grow2}] [expr {$y1 + $half}]]
+        } else {
+            set sign [expr {$y2 > $y1 ? 1 : -1}]
+            lappend boxes [list [expr {$x1 - $half}] [expr {$y1 - $sign * $grow1}] [expr {$x1 + $half}] [expr {$y2 + $sign * $grow2}]]
+        }
     }
-    rect metal7 [expr {[lindex $mids 0] - $half}] [lindex $bar1 0] [expr {[lindex $mids 1] + $half}] [lindex $bar1 1]
+    foreach one $boxes { rect metal7 {*}$one }
+    lappend segments [list $name $net_a $net_b $width $length $points $boxes]
 }
-tree $col_x_top $out2_y $out1_y $rf_w
-tree $in_x_top $in2_y $in1_y 6.0
 
-# output trunk up the centre gap
+# OUTPUT TREE, 4 um over the Metal5 return: each cell to its pair's T, each pair
+# to the root T, and the trunk to the col pin
+set out_w 4.0
+set out_y2 46.0
+set out_y1 54.0
+set out_mid [expr {([lindex $col_x_top 2] + [lindex $col_x_top 3]) / 2.0}]
 set top_y [expr {$mim_top + 2.0}]
-rect metal7 -2.0 [lindex $out1_y 0] 2.0 $top_y
+foreach index {1 2 3 4} x $col_x_top {
+    set mid [expr {$x < 0 ? -$out_mid : $out_mid}]
+    set sign [expr {$mid > 0 ? 1 : -1}]
+    set end [expr {abs($x) < abs($mid) ? $mid - 3.0 * $sign : $mid + 3.0 * $sign}]
+    segment lc$index col$index [expr {$index <= 2 ? "col12" : "col34"}] $out_w [list $x $out_start $x $out_y2 $end $out_y2]
+    label_net col$index metal7 $x [expr {$out_start - 0.5}]
+}
+foreach side {-1 1} pair {col12 col34} {
+    set mid [expr {$side * $out_mid}]
+    rect metal7 [expr {$mid - 3.0}] [expr {$out_y2 - 2.0}] [expr {$mid + 3.0}] [expr {$out_y2 + 2.0}]
+    rect metal7 [expr {$mid - 2.0}] [expr {$out_y2 + 2.0}] [expr {$mid + 2.0}] [expr {$out_y2 + 3.0}]
+    label_net $pair metal7 $mid $out_y2
+    segment l$pair $pair colr $out_w [list $mid [expr {$out_y2 + 3.0}] $mid $out_y1 [expr {$side * 3.0}] $out_y1]
+}
+rect metal7 -3.0 [expr {$out_y1 - 2.0}] 3.0 [expr {$out_y1 + 2.0}]
+rect metal7 -2.0 [expr {$out_y1 + 2.0}] 2.0 [expr {$out_y1 + 3.0}]
+label_net colr metal7 0 $out_y1
+segment ltrunk colr col $out_w [list 0 [expr {$out_y1 + 3.0}] 0 [expr {$top_y - 3.0}]]
+rect metal7 -2.0 [expr {$top_y - 3.0}] 2.0 $top_y
+
+# INPUT TREE, 6 um: the driver's riser to the root T, each pair's bar, and each
+# cell's riser to its input MIM
+set in_w 6.0
+set in_y2 -6.0
+set in_y1 -14.0
+set in_mid [expr {([lindex $in_x_top 2] + [lindex $in_x_top 3]) / 2.0}]
+foreach index {1 2 3 4} x $in_x_top {
+    set mid [expr {$x < 0 ? -$in_mid : $in_mid}]
+    set sign [expr {$mid > 0 ? 1 : -1}]
+    set end [expr {abs($x) < abs($mid) ? $mid - 4.0 * $sign : $mid + 4.0 * $sign}]
+    segment ld$index cin$index [expr {$index <= 2 ? "dt12" : "dt34"}] $in_w [list $x $in_start $x $in_y2 $end $in_y2]
+    label_net cin$index metal7 $x [expr {$in_start + 0.5}]
+}
+foreach side {-1 1} pair {dt12 dt34} {
+    set mid [expr {$side * $in_mid}]
+    rect metal7 [expr {$mid - 4.0}] [expr {$in_y2 - 3.0}] [expr {$mid + 4.0}] [expr {$in_y2 + 3.0}]
+    rect metal7 [expr {$mid - 3.0}] [expr {$in_y2 - 4.0}] [expr {$mid + 3.0}] [expr {$in_y2 - 3.0}]
+    label_net $pair metal7 $mid $in_y2
+    segment l$pair $pair dt $in_w [list $mid [expr {$in_y2 - 4.0}] $mid $in_y1 [expr {$side * 4.0}] $in_y1]
+}
+rect metal7 -4.0 [expr {$in_y1 - 3.0}] 4.0 [expr {$in_y1 + 3.0}]
+rect metal7 -3.0 [expr {$in_y1 - 4.0}] 3.0 [expr {$in_y1 - 3.0}]
+label_net dt metal7 0 $in_y1
 
 # DRIVER
-set yq -38.0
+set yq -48.0
 set q_x [expr {-($drv_nx - 1) * 0.925}]
 place q_drv $q_x $yq
 set de_x 33.5
 
-# dout: collector up the trunk, past the shunt MIM
-rect metal1 -7.4 [expr {$yq + 1.02}] 7.4 -33.4
-stack 1 7 -3.0 -36.0 3.0 -33.4
-rect metal7 -3.0 -36.0 3.0 [lindex $in1_y 1]
-cap $cap_mid 0 -25.0
-top_plate $cap_mid 0 -25.0
-rect metal7 -5.5 -31.0 5.5 -19.0
+# dout: collector up to the shunt MIM's plate, then the riser to the input tree
+rect metal1 -7.4 [expr {$yq + 1.02}] 7.4 [expr {$yq + 4.6}]
+stack 1 7 -3.0 [expr {$yq + 2.0}] 3.0 [expr {$yq + 4.6}]
+rect metal7 -3.0 [expr {$yq + 2.0}] 3.0 [expr {$yq + 21.0}]
+cap $cap_mid 0 [expr {$yq + 13.0}]
+top_plate $cap_mid 0 [expr {$yq + 13.0}]
+rect metal7 -5.5 [expr {$yq + 7.0}] 5.5 [expr {$yq + 19.0}]
+segment ldrv dout dt $in_w [list 0 [expr {$yq + 21.0}] 0 [expr {$in_y1 - 4.0}]]
 
 # de: emitter to R3 and the two emitter MIMs
 rect metal2 -10.1 [expr {$yq - 0.785}] 10.1 [expr {$yq + 0.77}]
@@ -459,29 +523,55 @@ stack 1 5 $r3_x [expr {$r3_y - 2.5}] [expr {$r3_x + 2.6}] [expr {$r3_y - 0.13}]
 rect metal5 $r3_x [expr {$r3_y - 2.5}] [expr {$r3_x + 2.6}] [expr {$yq - 20.0}]
 
 # Rmid and vcc_drv
-set rm_y -35.5
+set rm_y [expr {$yq + 2.5}]
 place r_mid 10.5 $rm_y
 rect metal1 7.4 [expr {$rm_y - 0.43}] 10.6 [expr {$rm_y - 0.13}]
 set rm_top [expr {$rm_y + [lindex $res_mid 1] + 0.13}]
-rect metal1 10.52 $rm_top 11.48 -32.0
-stack 1 4 10.3 -32.5 12.3 -30.5
+rect metal1 10.52 $rm_top 11.48 [expr {$yq + 6.0}]
+stack 1 4 10.3 [expr {$yq + 5.5}] 12.3 [expr {$yq + 7.5}]
 set c2_y [expr {$yq - 44.0}]
 set vx [expr {$de_x + 24.0}]
-rect metal4 10.3 -32.5 [expr {$vx + 1.3}] -30.5
-rect metal4 [expr {$vx - 1.0}] [expr {$c2_y - 1.3}] [expr {$vx + 1.0}] -30.5
+rect metal4 10.3 [expr {$yq + 5.5}] [expr {$vx + 1.3}] [expr {$yq + 7.5}]
+rect metal4 [expr {$vx - 1.0}] [expr {$c2_y - 1.3}] [expr {$vx + 1.0}] [expr {$yq + 7.5}]
 stack 4 7 [expr {$vx - 1.3}] [expr {$c2_y - 1.3}] [expr {$vx + 1.3}] [expr {$c2_y + 1.3}]
 cap $cap_vcc_drv $de_x $c2_y
 top_plate $cap_vcc_drv $de_x $c2_y
 rect metal7 [expr {$de_x - $cap_vcc_drv / 2.0 + 1.5}] [expr {$c2_y - 1.3}] [expr {$vx + 1.3}] [expr {$c2_y + 1.3}]
 
 # gnd: bottom plates joined on Metal5, then up both edges to the gnd strap
-rect metal5 -12.9 -30.0 12.9 -20.0
+rect metal5 -12.9 [expr {$yq + 8.0}] 12.9 [expr {$yq + 18.0}]
 set plate [expr {$cap_de / 2.0 + 0.6}]
 rect metal5 [expr {$de_x - $plate}] [expr {$c2_y + $plate - 0.5}] [expr {$de_x + $plate}] [expr {$yq - $plate + 0.5}]
 foreach side {-1 1} {
     rect metal5 [expr {$side * ($de_x + $plate - 0.5)}] [expr {$yq - 4.0}] [expr {$side * $edge}] [expr {$yq + 4.0}]
     rect metal5 [expr {$side * ($edge - 3.0)}] [expr {$yq - 4.0}] [expr {$side * $edge}] [lindex $strap(gnd) 1]
     rect via4 [expr {$side * ($edge - 3.0)}] [expr {[lindex $strap(gnd) 0] + 0.2}] [expr {$side * $edge}] [expr {[lindex $strap(gnd) 1] - 0.2}]
+}
+
+# RETURN: Metal5 ground 5.65 um under every line. The output band meets the trunk's
+# plane, which narrows beside the decoupling MIMs' vcb and vcc_pa stacks and is
+# tied to the gnd strap; the input band meets the shunt MIM's plate.
+rect metal5 -72.0 38.1 72.0 56.9
+rect metal5 -3.5 56.9 3.5 $top_y
+foreach {low high} [list 56.9 [expr {$c3_y - 1.9}] [expr {$c3_y + 1.9}] [expr {$c4_y - 1.9}] [expr {$c4_y + 1.9}] $top_y] {
+    rect metal5 -7.3 $low 7.3 $high
+}
+lassign $strap(gnd) s1 s2
+rect via4 -3.0 [expr {$s1 + 0.2}] 3.0 [expr {$s2 - 0.2}]
+rect metal5 -84.0 -21.0 84.0 0.4
+rect metal5 -7.0 [expr {$yq + 18.0}] 7.0 -21.0
+
+# MARKERS of the line devices, on the layers of the kit's inductor
+set specs {}
+foreach one $segments {
+    lassign $one name - - width - points
+    lappend specs "ind_$name=segment:w=$width:points=[join $points ,]"
+}
+exec $python [file join [file dirname [info script]] kit_cells.py] $markers {*}$specs
+gds read $markers
+load legook_core -silent
+foreach one $segments {
+    place ind_[lindex $one 0] 0 0
 }
 
 # PORTS
@@ -491,7 +581,7 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 pin din metal7 -3.0 [expr {$c1_y - 1.0}] 3.0 [expr {$c1_y + 1.0}]
-pin dout metal7 -3.0 [expr {[lindex $in1_y 0] - 3.0}] 3.0 [expr {[lindex $in1_y 0] - 1.0}]
+pin dout metal7 -3.0 [expr {$yq + 17.0}] 3.0 [expr {$yq + 19.0}]
 pin col metal7 -2.0 [expr {$top_y - 2.0}] 2.0 $top_y
 pin vb_drv metal1 7.52 [expr {$r2_y - 2.0}] 9.48 [expr {$r2_y - 1.4}]
 pin vcc_drv metal7 [expr {$de_x - 2.0}] [expr {$c2_y - 2.0}] [expr {$de_x + 2.0}] [expr {$c2_y + 2.0}]
@@ -505,13 +595,24 @@ set inner [list mid metal2 24.0 29.0 bce metal1 28.0 15.3 bcb metal7 6.0 28.0 bd
     sw metal3 $tracks(sw) 100.0 swb metal3 $tracks(swb_r) 110.0 vlo metal3 $vlo_x 110.0]
 foreach index {1 2 3 4} {
     foreach {net layer x y} $inner {
-        set x [column_x $index $x]
-        box [snap [expr {$x - 0.1}]] [snap [expr {$y - 0.1}]] [snap [expr {$x + 0.1}]] [snap [expr {$y + 0.1}]]
-        label xcell${index}_$net c $layer
+        label_net xcell${index}_$net $layer [column_x $index $x] $y
     }
 }
 
 select top cell
 puts "area [box width] x [box height]"
 gds write $out
+
+# SPLIT VIEW, read by the capacitance extraction alone: TopMetal2's resistor marker
+# over each line makes Magic end the nets at its pins, and a label names the line's
+# body, whose capacitance the netlist then splits between its ends
+foreach one $segments {
+    foreach body [lindex $one 6] {
+        box [snap [lindex $body 0]] [snap [lindex $body 1]] [snap [lindex $body 2]] [snap [lindex $body 3]]
+        paint rm7
+    }
+    lassign [lindex $one 6 0] x1 y1 x2 y2
+    label_net [lindex $one 0]_body rm7 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
+}
+gds write $split
 quit -noprompt

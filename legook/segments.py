@@ -1,0 +1,164 @@
+"""The drawn lines of the core in its netlists.
+
+The kit's deck reads each RF segment as a device, but Magic extracts capacitance
+only where TopMetal2's resistor marker ends a net at the segment's pins. So the
+capacitance comes from a split view of the layout, compared with the schematic
+whose lines are joined up, and each marked resistor is then given back its line.
+"""
+
+import argparse
+import sys
+
+from .netlist import NetlistError, number
+
+MODEL = "inductor2"
+
+
+def _lines(text):
+    joined = []
+    for line in text.splitlines():
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:].strip()
+        else:
+            joined.append(line)
+    return joined
+
+
+def _subcircuit(lines, cell):
+    """(index of the .subckt line, index of its .ends line)."""
+    start = next((k for k, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", cell]), None)
+    if start is None:
+        raise NetlistError(f"no subcircuit {cell}")
+    end = next((k for k in range(start + 1, len(lines)) if lines[k].lower().startswith(".ends")), None)
+    if end is None:
+        raise NetlistError(f"subcircuit {cell} has no .ends")
+    return start, end
+
+
+def segments(text, cell):
+    """[(name, net_a, net_b, line)] of the line devices in the subcircuit."""
+    lines = _lines(text)
+    start, end = _subcircuit(lines, cell)
+    found = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if len(words) >= 5 and words[0][:1] in "Xx" and words[4].lower() == MODEL:
+            found.append((words[0], words[1], words[2], line))
+    return found
+
+
+def joined(text, cell):
+    """The schematic with each line removed and the nets at its ends joined, named after a port where one is."""
+    lines = _lines(text)
+    start, end = _subcircuit(lines, cell)
+    ports = lines[start].split()[2:]
+    parent = {}
+
+    def find(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    found = segments(text, cell)
+    if not found:
+        raise NetlistError(f"{cell} holds no {MODEL}")
+    for _, a, b, _ in found:
+        a, b = find(a), find(b)
+        if a != b:
+            keep, drop = (b, a) if a not in ports and b in ports else (a, b)
+            if drop in ports:
+                raise NetlistError(f"a line joins the ports {keep} and {drop}")
+            parent[drop] = keep
+    body = []
+    for line in lines[start + 1:end]:
+        words = line.split()
+        if len(words) >= 5 and words[0][:1] in "Xx" and words[4].lower() == MODEL:
+            continue
+        if words and words[0][:1] in "XxCcRrMmQq":
+            nodes = [word for word in words[1:] if "=" not in word]
+            # the model name is the last word before the parameters
+            count = len(nodes) - 1
+            words[1:1 + count] = [find(word) for word in words[1:1 + count]]
+        body.append(" ".join(words))
+    return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n"
+
+
+def body(name):
+    """The split view's label on a line's body, after the line's instance name."""
+    return name[1:].lower() + "_body"
+
+
+def restored(extracted, schematic, cell):
+    """The split view's extraction with the lines back in.
+
+    Each marked resistor gives way to the schematic's line between the same nets, and each
+    capacitor on a line's body is split into halves at the line's two ends.
+    """
+    found = segments(schematic, cell)
+    wanted = {frozenset((a, b)): line for _, a, b, line in found}
+    if len(wanted) != len(found):
+        raise NetlistError("two lines join the same pair of nets")
+    ends = {body(name): (a, b) for name, a, b, _ in found}
+    lines = _lines(extracted)
+    start, end = _subcircuit(lines, cell)
+    out, used, bodies = [], set(), set()
+    for line in lines[start + 1:end]:
+        words = line.split()
+        head = words[0] if words else ""
+        if head.startswith("Rw"):
+            pair = frozenset(words[1:3])
+            if pair not in wanted:
+                raise NetlistError(f"resistor {head} between {words[1]} and {words[2]} is no drawn line")
+            if pair in used:
+                raise NetlistError(f"two resistors between {words[1]} and {words[2]}")
+            used.add(pair)
+            out.append(wanted[pair])
+        elif head.startswith("Rfloat") and len(words) > 1 and words[1] in ends:
+            continue
+        elif head[:1] in "Cc" and len(words) < 4:
+            raise NetlistError(f"capacitor line {line!r} is incomplete")
+        elif head.startswith("Cw") and ends.keys() & set(words[1:3]):
+            bodies |= ends.keys() & set(words[1:3])
+            sides = [[(node, 1.0)] if node not in ends else [(one, 0.5) for one in ends[node]] for node in words[1:3]]
+            for k, ((p, share_p), (q, share_q)) in enumerate((x, y) for x in sides[0] for y in sides[1]):
+                if p != q:
+                    out.append(f"{head}_{k} {p} {q} {number(words[3]) * share_p * share_q:.6g}")
+        else:
+            out.append(line)
+    missing = [" ".join(sorted(pair)) for pair in wanted if pair not in used]
+    if missing:
+        raise NetlistError(f"no extracted resistor for the lines between {'; '.join(missing)}")
+    unlabelled = sorted(set(ends) - bodies)
+    if unlabelled:
+        raise NetlistError(f"no extracted capacitance on {', '.join(unlabelled)}")
+    return "\n".join(lines[:start + 1] + out + lines[end:]) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("action", choices=["join", "restore"])
+    parser.add_argument("source", help="the schematic (join) or the split view's extraction (restore)")
+    parser.add_argument("target")
+    parser.add_argument("--schematic", help="the schematic with its lines, for restore")
+    parser.add_argument("--cell", default="legook_core")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.source) as handle:
+            text = handle.read()
+        if args.action == "join":
+            result = joined(text, args.cell)
+        else:
+            if not args.schematic:
+                raise NetlistError("restore needs --schematic")
+            with open(args.schematic) as handle:
+                result = restored(text, handle.read(), args.cell)
+    except (OSError, NetlistError) as error:
+        print(f"segments: {error}", file=sys.stderr)
+        return 1
+    with open(args.target, "w") as handle:
+        handle.write(f"* generated by legook.segments {args.action} from {args.source}\n" + result)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
