@@ -1,4 +1,4 @@
-* Legook transmitter, S-parameters with the data held high and low
+* Legook transmitter, S-parameters with the data held high at full-scale code and at code 0, and low
 .include $ROOT/benches/tx_bench.inc
 
 * SUPPLIES
@@ -23,6 +23,15 @@ Vcode0 code0_src 0 {vddl}
 sp lin 110 1e9 110e9
 let Rbase = 50
 wrs2p on.s2p
+* the match is worst at the lowest code, where the calibration may leave it
+alter vcode4 dc = 0
+alter vcode3 dc = 0
+alter vcode2 dc = 0
+alter vcode1 dc = 0
+alter vcode0 dc = 0
+sp lin 110 1e9 110e9
+let Rbase = 50
+wrs2p on_code0.s2p
 alter vdata dc = 0
 sp lin 110 1e9 110e9
 let Rbase = 50

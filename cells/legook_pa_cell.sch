@@ -15,10 +15,10 @@ C {iopin.sym} -360 -60 0 0 {name=p7 lab=vcc}
 C {iopin.sym} -360 -40 0 0 {name=p8 lab=gnd}
 T {The CE current never stops: the data steers it to out through Q2 or to dump through Q3.} -200 -230 0 0 0.2 0.2 {}
 T {Q1 therefore never saturates, and its bias holds the same point under any data pattern.} -200 -210 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=C1 model=cap_cmim w=11e-6 l=11e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=C1 model=cap_cmim w=8e-6 l=8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -30 0 0 {name=l1 lab=in}
 C {lab_pin.sym} -200 30 0 0 {name=l2 lab=bce}
-T {0.18 pF series arm of the interstage L-match} -180 -10 0 0 0.2 0.2 {}
+T {0.10 pF series arm of the interstage L-match; the input tree's lines add the rest of its series inductance} -180 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -200 140 0 0 {name=R1 w=2e-6 l=1.65e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -200 110 0 0 {name=l3 lab=vb}
 C {lab_pin.sym} -200 170 0 0 {name=l4 lab=bce}

@@ -149,7 +149,7 @@ Review of the revised level plan
 
 After the first whole circuit the level plan was revised and read again by one
 reviewer with the specification and the plan alone. The findings of the first
-circuit's own runs are listed with it (F1 to F7).
+circuit's own runs are listed with it (F1 to F9).
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +227,12 @@ circuit's own runs are listed with it (F1 to F7).
      - ``tran`` and ``sp`` on the extracted core at every corner;
        ``signoff/legook_core.toml`` holds DRC, LVS and the wiring of
        ``dout`` and ``col``.
+   * - F9
+     - The extraction held the trees' capacitance, not their inductance; with
+       the lines in, ss_cold gave 1.95 dBm.
+     - Serious (pout_on)
+     - Lines as devices over Metal5; retuned matches.
+     - ``tran`` (``pout_lines``), LVS of ``legook_core``.
    * - T2
      - Avalanche in the CB devices can reverse their base current at ss_hot,
        and a follower only sources.

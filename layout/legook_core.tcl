@@ -6,7 +6,7 @@ set cap_in_drv 20.0      ;# driver C1
 set cap_de 40.0          ;# driver C5, C6
 set cap_vcc_drv 40.0     ;# driver C2
 set cap_mid 12.5         ;# core Cmid
-set cap_in 11.0          ;# cell C1
+set cap_in 8.0           ;# cell C1
 set cap_base 12.0        ;# cell C2, C8
 set cap_decap 36.0       ;# cell C3, C4
 set cap_lo 30.0          ;# cell CLO

@@ -39,18 +39,20 @@ def load(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--on", default="on.s2p")
+    parser.add_argument("--on", default="on.s2p,on_code0.s2p", help="ON sweeps, comma-separated; the first is at full scale")
     parser.add_argument("--off", default="off.s2p")
     args = parser.parse_args(argv)
     def compute():
-        on = load(os.path.join(args.dir, args.on))
+        on = [load(os.path.join(args.dir, name)) for name in args.on.split(",")]
         off = load(os.path.join(args.dir, args.off))
-        return {
-            "s11_max_db": s11_max_db(on, 58e9, 63e9),
-            "mu_on_min": float(np.min(mu_factor(on.s))),
+        figures = {
+            "s11_max_db": max(s11_max_db(network, 58e9, 63e9) for network in on),
+            "mu_on_min": min(float(np.min(mu_factor(network.s))) for network in on),
             "mu_off_min": float(np.min(mu_factor(off.s))),
-            "s21_on_db": float(20 * np.log10(np.abs(on["60ghz"].s[0, 1, 0]))),
+            "s21_on_db": float(20 * np.log10(np.abs(on[0]["60ghz"].s[0, 1, 0]))),
         }
+        figures["s11_full_scale_db"] = s11_max_db(on[0], 58e9, 63e9)
+        return figures
 
     return report("sp", compute)
 

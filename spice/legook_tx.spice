@@ -12,9 +12,11 @@ Xlin rf_in din legook_coil l=140p
 Xcore din dout col vb_drv vcc_drv vb_pa vcb sw_n vcc_pa vcc gnd legook_core
 Xlmid dout vcc_drv legook_coil l=15p
 
-* OUTPUT MATCH, the choke tuned out against the drawn core's col wiring
+* OUTPUT MATCH: the choke, a series MIM and a shunt coil at rf_out bring the 50 ohm
+* load down to what the cells need behind the output tree's lines
 Xlout col vcc_pa legook_coil l=75p
-Xcout col rf_out cap_cmim w=26e-6 l=26e-6 m=1
+Xcout col rf_out cap_cmim w=9e-6 l=9e-6 m=1
+Xlsh rf_out gnd legook_coil l=50p
 
 * MODULATOR
 Xmoddrv data sw_n vddl vcc gnd legook_moddrv

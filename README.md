@@ -11,10 +11,10 @@ are one circuit. A detector on the output and a StrongARM comparator tell a
 current DAC.
 
 ```
- rf_in -- Lin --+-- DRIVER --+-- PA_CELL x4 --+-- Lout, Cout -- rf_out (50 ohm)
-                |   (CE)     |   CE + CB      |                   |
-         vb_drv, vcc_drv     vb_pa      sw_n  <-- MODDRV <-- data  Ccpl
-                                                                  |
+ rf_in -- Lin --+-- DRIVER --+-- PA_CELL x4 --+-- Lout, Cout, Lsh -- rf_out (50 ohm)
+                |   (CE)     |   CE + CB      |                        |
+         vb_drv, vcc_drv     vb_pa      sw_n  <-- MODDRV <-- data       Ccpl
+                                                                       |
   BIAS <-- i_trim -- DAC (5 b) <-- code[4:0]        DETECTOR (det, rep)
   (vb_pa, vb_drv, vcc_drv, vcb)   (PTAT reference)         |
                                     COMPARATOR <-- thp, thn, clk --> cmp_out
@@ -190,9 +190,14 @@ note "Level plan and the bias of the power cells" in `doc/`.
 - The driver's reference takes 0.45 of `i_trim`, so the drive follows the code
   too, and a 10 ohm emitter resistor keeps its electrothermal loop gain well
   below one.
-- The interstage is an L-match (15 pH shunt coil, 0.18 pF series MIM in each
-  cell) that peaks at 55 to 59 GHz; the CE devices are Nx 4, near peak fT, and
+- The interstage is an L-match: a 15 pH shunt coil at `dout`, then each cell's
+  lines and its 0.10 pF series MIM. The CE devices are Nx 4, near peak fT, and
   the CB and dump devices stay Nx 8, which heat half as much.
+- The four cells' currents share the output trunk, so each cell sees about
+  four times its inductance behind its own branch. The output match is the
+  75 pH choke at `col`, a 9 um series MIM and a 50 pH shunt coil at `rf_out`,
+  which bring the 50 ohm load down to what the cells need behind the lines; a
+  shunt choke and a series MIM alone can't.
 - Each base swings between `vcb` and `vlo`, a diode drop above ground made in
   each cell, so the CB device turns on without a dead time and a lone ON bit
   keeps its width. The CB base is pulled up by an NMOS from `vcb` with the full
@@ -215,22 +220,69 @@ the reviews of the plan in `doc/design_review.rst`.
 
 The driver and the four cells are drawn as one cell, `legook_core`, by the
 Magic script `layout/legook_core.tcl` (`make layout`). The cells sit in a row,
-mirrored about the centre, and H-shaped feeds on the top metal take the
+mirrored about the centre, and H-shaped trees on TopMetal2 take the
 interstage and the output to each cell with equal length. The coils stay
 outside the core. `signoff/legook_core.toml` holds its DRC, LVS and the
-wiring capacitance of the two RF nets, and one planted layout fault, a missing
+wiring capacitance of the two RF trees, and one planted layout fault, a missing
 via on a `vcb` track, which LVS catches.
 
 ![legook_core](doc/legook_core.png)
 
 The picture is generated from the GDS by `layout/plot.py` (`make layout-png`).
 
-The benches simulate the extracted core (capacitance only) in place of its
-schematic. Magic extracts each MOS finger as a device of its own, and the
-benches ran about four times slower on that netlist, so `make extracted` joins
-the fingers of each MOS again (`legook/fingers.py`) and `signoff/legook.toml`
-names the joined netlist. The output choke was retuned for the wiring that
-the drawing adds on `col`.
+### Lines
+
+Every RF segment is a device of its own, in the layout and in the schematic
+core: the driver's riser to the input tree, each half of the input tree's bars
+with its riser, each cell's input riser, each cell's output riser with its
+half bar, each half of the output tree's top bar with its riser, and the
+output trunk up the centre gap to `col`, 14 in all. T-junctions and short
+leads lie between them. A Metal5 ground 5.65 um under every line is its return.
+
+| Lines | Width, um | Length, um | L, pH | R at 60 GHz, ohm |
+|---|---|---|---|---|
+| driver riser `ldrv` | 6 | 9.0 | 3.0 | 0.09 |
+| input bars `ldt12`, `ldt34` | 6 | 53.0 | 17.9 | 0.56 |
+| input risers `ld1` to `ld4` | 6 | 28.9 | 9.8 | 0.30 |
+| output risers `lc1` to `lc4` | 4 | 30.9 | 11.9 | 0.47 |
+| output bars `lcol12`, `lcol34` | 4 | 43.7 | 16.8 | 0.66 |
+| output trunk `ltrunk` | 4 | 106.8 | 41.1 | 1.62 |
+
+Each line is drawn as the kit's two-terminal inductor (IND marker, a pin across
+each end, the name `inductor2`), the only device in the kit's KLayout LVS
+deck that stands for an inductance. The deck measures d from the edges of the line's
+bounding box that no pin touches, and s between facing edges. So the marker
+reaches 5 nm past each end but for a notch as wide as the pin: the deck then
+reads d as twice the drawn length and s as the notch's width, and signoff's LVS
+compares every line's width and length with the schematic. With these devices
+in the schematic, signoff's LVS of the core runs through the kit's deck
+instead of Magic.
+
+The model of a line (`spice/legook_line.spice`) is its series inductance and
+skin loss, generated by `legook/line.py` (`make line-model`) from scikit-rf's
+microstrip over the Metal5 return (Hammerstad and Jensen, 3 um of aluminium at
+0.011 ohm/sq, relative permittivity 4.1). The skin loss is a DC resistance and
+two R-L sections fitted to root-f loss from 10 to 180 GHz. The model was not
+checked against a field solution, since none is installed here. The trunk's
+length is set by the cells' switch rows and decoupling MIMs, which it runs
+past; MIMs drawn as rectangles would save about 12 um (5 pH), which was not
+done.
+
+### Extracted netlist
+
+Magic extracts capacitance only and can't extract the line devices, so the
+simulated netlist is the project's own (`make extracted`). The script also
+writes a split view of the core in which TopMetal2's resistor marker covers
+each line, so that Magic ends the nets at its pins and puts the line's own
+capacitance on a labelled body. `signoff extract layout/split.toml` extracts
+that view against the schematic with its lines joined up
+(`legook/segments.py join`); `legook/segments.py restore` then puts each line
+back in place of its marked resistor and splits its body's capacitance into
+halves at its ends, so no capacitance is counted twice or lost. Magic extracts
+each MOS finger as a device of its own, and the benches ran about four times
+slower on that netlist, so `legook/fingers.py` joins the fingers of each MOS
+again. Both configurations name the result as the core's extraction, and
+signoff's own check holds it to the schematic and to Magic's capacitance.
 
 ## Layout of the repository
 
