@@ -149,7 +149,7 @@ Review of the revised level plan
 
 After the first whole circuit the level plan was revised and read again by one
 reviewer with the specification and the plan alone. The findings of the first
-circuit's own runs are listed with it (F1 to F9).
+circuit's own runs are listed with it (F1 to F10).
 
 .. list-table::
    :header-rows: 1
@@ -233,6 +233,12 @@ circuit's own runs are listed with it (F1 to F9).
      - Serious (pout_on)
      - Lines as devices over Metal5; retuned matches.
      - ``tran`` (``pout_lines``), LVS of ``legook_core``.
+   * - F10
+     - The detector slope was read before its first level settled, 15 to 25 %
+       high.
+     - Moderate (cal rows)
+     - Both levels read settled.
+     - ``detector``.
    * - T2
      - Avalanche in the CB devices can reverse their base current at ss_hot,
        and a follower only sources.

@@ -70,7 +70,9 @@ The coils are lumped models outside the kit and do not move with the corner.
 At ff_hot_low and ff_cold_passives_slow the output never lies between 2 and 4
 dBm, so the trim step there is that of the segment nearest to 3 dBm, as the
 measurement defines it. The detector offset is the nominal figure. Its row holds
-30 mismatch seeds at tt and was not run here.
+30 mismatch seeds at tt and was not run here. The detector slopes were read
+before the first level had settled, as the bench then did, so they are about
+15 to 25 % high; the bench now reads both levels settled.
 
 We also ran the `comparator` bench at three corners, chosen from the detector
 figures below.
