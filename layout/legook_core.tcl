@@ -393,18 +393,15 @@ rect metal2 [expr {-$edge}] $s1 $edge $s2
 # LINES: each RF segment is the kit's two-terminal inductor device, so that LVS
 # keeps the node at each end of it. Its TopMetal2 runs from pin to pin inside
 # the IND marker, and the T-junctions and leads between segments lie outside.
-proc segment {name net_a net_b width points} {
+proc segment {name width points} {
     global segments
     set half [expr {$width / 2.0}]
     set last [expr {[llength $points] / 2 - 1}]
-    set length 0.0
     set boxes {}
     for {set k 0} {$k < $last} {incr k} {
         lassign [lrange $points [expr {2 * $k}] [expr {2 * $k + 3}]] x1 y1 x2 y2
         set grow1 [expr {$k > 0 ? $half : 0.0}]
         set grow2 [expr {$k < $last - 1 ? $half : 0.0}]
-        set leg [expr {abs($x2 - $x1) + abs($y2 - $y1)}]
-        set length [expr {$length + $leg}]
         if {$y1 == $y2} {
             set sign [expr {$x2 > $x1 ? 1 : -1}]
             lappend boxes [list [expr {$x1 - $sign * $grow1}] [expr {$y1 - $half}] [expr {$x2 + $sign * $grow2}] [expr {$y1 + $half}]]
@@ -414,7 +411,7 @@ proc segment {name net_a net_b width points} {
         }
     }
     foreach one $boxes { rect metal7 {*}$one }
-    lappend segments [list $name $net_a $net_b $width $length $points $boxes]
+    lappend segments [list $name $width $points $boxes]
 }
 
 # OUTPUT TREE, 4 um over the Metal5 return: each cell to its pair's T, each pair
@@ -428,7 +425,7 @@ foreach index {1 2 3 4} x $col_x_top {
     set mid [expr {$x < 0 ? -$out_mid : $out_mid}]
     set sign [expr {$mid > 0 ? 1 : -1}]
     set end [expr {abs($x) < abs($mid) ? $mid - 3.0 * $sign : $mid + 3.0 * $sign}]
-    segment lc$index col$index [expr {$index <= 2 ? "col12" : "col34"}] $out_w [list $x $out_start $x $out_y2 $end $out_y2]
+    segment lc$index $out_w [list $x $out_start $x $out_y2 $end $out_y2]
     label_net col$index metal7 $x [expr {$out_start - 0.5}]
 }
 foreach side {-1 1} pair {col12 col34} {
@@ -436,12 +433,12 @@ foreach side {-1 1} pair {col12 col34} {
     rect metal7 [expr {$mid - 3.0}] [expr {$out_y2 - 2.0}] [expr {$mid + 3.0}] [expr {$out_y2 + 2.0}]
     rect metal7 [expr {$mid - 2.0}] [expr {$out_y2 + 2.0}] [expr {$mid + 2.0}] [expr {$out_y2 + 3.0}]
     label_net $pair metal7 $mid $out_y2
-    segment l$pair $pair colr $out_w [list $mid [expr {$out_y2 + 3.0}] $mid $out_y1 [expr {$side * 3.0}] $out_y1]
+    segment l$pair $out_w [list $mid [expr {$out_y2 + 3.0}] $mid $out_y1 [expr {$side * 3.0}] $out_y1]
 }
 rect metal7 -3.0 [expr {$out_y1 - 2.0}] 3.0 [expr {$out_y1 + 2.0}]
 rect metal7 -2.0 [expr {$out_y1 + 2.0}] 2.0 [expr {$out_y1 + 3.0}]
 label_net colr metal7 0 $out_y1
-segment ltrunk colr col $out_w [list 0 [expr {$out_y1 + 3.0}] 0 [expr {$top_y - 3.0}]]
+segment ltrunk $out_w [list 0 [expr {$out_y1 + 3.0}] 0 [expr {$top_y - 3.0}]]
 rect metal7 -2.0 [expr {$top_y - 3.0}] 2.0 $top_y
 
 # INPUT TREE, 6 um: the driver's riser to the root T, each pair's bar, and each
@@ -454,7 +451,7 @@ foreach index {1 2 3 4} x $in_x_top {
     set mid [expr {$x < 0 ? -$in_mid : $in_mid}]
     set sign [expr {$mid > 0 ? 1 : -1}]
     set end [expr {abs($x) < abs($mid) ? $mid - 4.0 * $sign : $mid + 4.0 * $sign}]
-    segment ld$index cin$index [expr {$index <= 2 ? "dt12" : "dt34"}] $in_w [list $x $in_start $x $in_y2 $end $in_y2]
+    segment ld$index $in_w [list $x $in_start $x $in_y2 $end $in_y2]
     label_net cin$index metal7 $x [expr {$in_start + 0.5}]
 }
 foreach side {-1 1} pair {dt12 dt34} {
@@ -462,7 +459,7 @@ foreach side {-1 1} pair {dt12 dt34} {
     rect metal7 [expr {$mid - 4.0}] [expr {$in_y2 - 3.0}] [expr {$mid + 4.0}] [expr {$in_y2 + 3.0}]
     rect metal7 [expr {$mid - 3.0}] [expr {$in_y2 - 4.0}] [expr {$mid + 3.0}] [expr {$in_y2 - 3.0}]
     label_net $pair metal7 $mid $in_y2
-    segment l$pair $pair dt $in_w [list $mid [expr {$in_y2 - 4.0}] $mid $in_y1 [expr {$side * 4.0}] $in_y1]
+    segment l$pair $in_w [list $mid [expr {$in_y2 - 4.0}] $mid $in_y1 [expr {$side * 4.0}] $in_y1]
 }
 rect metal7 -4.0 [expr {$in_y1 - 3.0}] 4.0 [expr {$in_y1 + 3.0}]
 rect metal7 -3.0 [expr {$in_y1 - 4.0}] 3.0 [expr {$in_y1 - 3.0}]
@@ -481,7 +478,7 @@ rect metal7 -3.0 [expr {$yq + 2.0}] 3.0 [expr {$yq + 21.0}]
 cap $cap_mid 0 [expr {$yq + 13.0}]
 top_plate $cap_mid 0 [expr {$yq + 13.0}]
 rect metal7 -5.5 [expr {$yq + 7.0}] 5.5 [expr {$yq + 19.0}]
-segment ldrv dout dt $in_w [list 0 [expr {$yq + 21.0}] 0 [expr {$in_y1 - 4.0}]]
+segment ldrv $in_w [list 0 [expr {$yq + 21.0}] 0 [expr {$in_y1 - 4.0}]]
 
 # de: emitter to R3 and the two emitter MIMs
 rect metal2 -10.1 [expr {$yq - 0.785}] 10.1 [expr {$yq + 0.77}]
@@ -564,7 +561,7 @@ rect metal5 -7.0 [expr {$yq + 18.0}] 7.0 -21.0
 # MARKERS of the line devices, on the layers of the kit's inductor
 set specs {}
 foreach one $segments {
-    lassign $one name - - width - points
+    lassign $one name width points
     lappend specs "ind_$name=segment:w=$width:points=[join $points ,]"
 }
 exec $python [file join [file dirname [info script]] kit_cells.py] $markers {*}$specs
@@ -607,11 +604,11 @@ gds write $out
 # over each line makes Magic end the nets at its pins, and a label names the line's
 # body, whose capacitance the netlist then splits between its ends
 foreach one $segments {
-    foreach body [lindex $one 6] {
+    foreach body [lindex $one 3] {
         box [snap [lindex $body 0]] [snap [lindex $body 1]] [snap [lindex $body 2]] [snap [lindex $body 3]]
         paint rm7
     }
-    lassign [lindex $one 6 0] x1 y1 x2 y2
+    lassign [lindex $one 3 0] x1 y1 x2 y2
     label_net [lindex $one 0]_body rm7 [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
 }
 gds write $split

@@ -40,6 +40,14 @@ def level(t_env, amplitude, start, stop):
     return float(np.median(amplitude[mask]))
 
 
+def time_mean(t, y):
+    """Mean of y over the time that t spans, for samples at any spacing."""
+    t, y = np.asarray(t, dtype=float), np.asarray(y, dtype=float)
+    if t.size < 2 or t.size != y.size or t[-1] <= t[0]:
+        raise MeasureError("a time average needs two samples or more over a rising time")
+    return float(np.trapezoid(y, t) / (t[-1] - t[0]))
+
+
 def power_dbm(amplitude, load_ohm=50.0):
     if amplitude <= 0:
         return -300.0

@@ -83,6 +83,44 @@ def joined(text, cell):
     return "\n".join(lines[:start + 1] + body + lines[end:]) + "\n"
 
 
+def _bipolars(schematic, cell):
+    """{(c, b, e, s): name} of the HBTs one level inside the cell, named as the extraction names them (Xcell1_XQ2)."""
+    lines = _lines(schematic)
+    start, end = _subcircuit(lines, cell)
+    found = {}
+    for line in lines[start + 1:end]:
+        words = [word for word in line.split() if "=" not in word]
+        if len(words) < 3 or words[0][:1] not in "Xx":
+            continue
+        instance, nets, model = words[0], words[1:-1], words[-1].lower()
+        if model == MODEL or not any(text.lower().split()[:2] == [".subckt", model] for text in lines):
+            continue
+        inner_start, inner_end = _subcircuit(lines, model)
+        ports = lines[inner_start].split()[2:]
+        if len(ports) != len(nets):
+            raise NetlistError(f"{instance} has {len(nets)} nets and {model} {len(ports)} ports")
+        bound = dict(zip(ports, nets))
+        for inner in lines[inner_start + 1:inner_end]:
+            part = [word for word in inner.split() if "=" not in word]
+            if len(part) == 6 and part[0][:1] in "Xx" and part[-1].lower().startswith("npn13g2"):
+                nodes = tuple(bound.get(net, f"{instance.lower()}_{net}").lower() for net in part[1:5])
+                found[nodes] = f"X{instance[1:]}_{part[0]}"
+    return found
+
+
+def _named(line, bipolars):
+    """An extracted HBT line under the schematic's name, where Magic's extraction left a number."""
+    words = line.split()
+    if len(words) < 6 or words[0][:1] not in "Xx" or not words[5].lower().startswith("npn13g2"):
+        return line
+    if words[0] in bipolars.values():
+        return line
+    name = bipolars.get(tuple(word.lower() for word in words[1:5]))
+    if name is None:
+        raise NetlistError(f"the HBT {words[0]} on {' '.join(words[1:5])} has no match in the schematic")
+    return " ".join([name] + words[1:])
+
+
 def body(name):
     """The split view's label on a line's body, after the line's instance name."""
     return name[1:].lower() + "_body"
@@ -92,13 +130,15 @@ def restored(extracted, schematic, cell):
     """The split view's extraction with the lines back in.
 
     Each marked resistor gives way to the schematic's line between the same nets, and each
-    capacitor on a line's body is split into halves at the line's two ends.
+    capacitor on a line's body is split into halves at the line's two ends. An HBT whose
+    nets moved with the split gets its schematic name back, for the benches' probes.
     """
     found = segments(schematic, cell)
     wanted = {frozenset((a, b)): line for _, a, b, line in found}
     if len(wanted) != len(found):
         raise NetlistError("two lines join the same pair of nets")
     ends = {body(name): (a, b) for name, a, b, _ in found}
+    bipolars = _bipolars(schematic, cell)
     lines = _lines(extracted)
     start, end = _subcircuit(lines, cell)
     out, used, bodies = [], set(), set()
@@ -124,7 +164,7 @@ def restored(extracted, schematic, cell):
                 if p != q:
                     out.append(f"{head}_{k} {p} {q} {number(words[3]) * share_p * share_q:.6g}")
         else:
-            out.append(line)
+            out.append(_named(line, bipolars))
     missing = [" ".join(sorted(pair)) for pair in wanted if pair not in used]
     if missing:
         raise NetlistError(f"no extracted resistor for the lines between {'; '.join(missing)}")

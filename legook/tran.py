@@ -124,10 +124,10 @@ def measure(plot, deck_text, first_bit_s, bit_s, count, pin_dbm):
                for k in range(1, 5) for node in ("bcb", "bdump"))
     figures["cb_kick_mv"] = kick * 1e3
 
-    # DC power in the ON preamble
+    # DC power in the ON preamble, averaged over time
     window = (t >= first_bit_s - 0.5e-9) & (t <= first_bit_s - 0.05e-9)
-    p_vcc = float(np.mean(vector(plot, "v(vcc)")[window] * -vector(plot, "i(vvcc)")[window]))
-    p_vddl = float(np.mean(vector(plot, "v(vddl)")[window] * -vector(plot, "i(vvddl)")[window]))
+    p_vcc = env.time_mean(t[window], vector(plot, "v(vcc)")[window] * -vector(plot, "i(vvcc)")[window])
+    p_vddl = env.time_mean(t[window], vector(plot, "v(vddl)")[window] * -vector(plot, "i(vvddl)")[window])
     pdc = p_vcc + p_vddl
     figures["pdc_mw"] = pdc * 1e3
     figures["pdc_vcc_mw"] = p_vcc * 1e3
@@ -138,12 +138,12 @@ def measure(plot, deck_text, first_bit_s, bit_s, count, pin_dbm):
     # common-base rail under the pattern, from its two followers
     vcb = vector(plot, "v(xdut.vcb)")
     follower = -(vector(plot, "@q.xdut.xbias.xqfcb1.qnpn13g2[ie]") + vector(plot, "@q.xdut.xbias.xqfcb2.qnpn13g2[ie]"))
-    quiet = float(np.mean(vcb[window]))
+    quiet = env.time_mean(t[window], vcb[window])
     busy = t >= first_bit_s
     figures["vcb_v"] = quiet
     figures["vcb_droop_mv"] = (quiet - float(np.min(vcb[busy]))) * 1e3
-    figures["vcb_avg_ma"] = _time_mean(t[busy], follower[busy]) * 1e3
-    figures["pcb_mw"] = _time_mean(t[busy], (vcb * follower)[busy]) * 1e3
+    figures["vcb_avg_ma"] = env.time_mean(t[busy], follower[busy]) * 1e3
+    figures["pcb_mw"] = env.time_mean(t[busy], (vcb * follower)[busy]) * 1e3
 
     figures.update(stress.figures(deck_text, plot))
     return figures
@@ -173,10 +173,6 @@ def carrier_mean(t, y, start_s, points_per_period=40):
         raise env.MeasureError("record is shorter than two carrier periods")
     kernel = np.ones(points_per_period) / points_per_period
     return np.convolve(np.interp(grid, t, y), kernel, mode="valid")
-
-
-def _time_mean(t, y):
-    return float(np.trapezoid(y, t) / (t[-1] - t[0]))
 
 
 def _runs(bits):

@@ -61,14 +61,15 @@ def measure(plots, end_s):
     figures["monotonic"] = int(all(b > a for a, b in zip(ordered, ordered[1:])))
     figures["step_3dbm_db"] = step_near(power, 2.0, 4.0)
 
-    # full scale, settled: the vcb followers' current and the driver base current
+    # full scale, settled: the vcb followers' current and the driver base current,
+    # averaged over time, since the solver's steps crowd where the carrier is steep
     full = plots[max(plots)]
     t = vector(full, "time")
     last = record_end(full, end_s)
     window = (t >= last - WINDOW_S) & (t <= last)
     followers = -(vector(full, "@q.xdut.xbias.xqfcb1.qnpn13g2[ie]") + vector(full, "@q.xdut.xbias.xqfcb2.qnpn13g2[ie]"))
-    figures["vcb_follower_ma"] = float(np.mean(followers[window])) * 1e3
-    figures["driver_ib_ua"] = float(np.mean(core_vector(full, "@q.xdut.xcore.xdriver.xq1.qnpn13g2[ib]")[window])) * 1e6
+    figures["vcb_follower_ma"] = env.time_mean(t[window], followers[window]) * 1e3
+    figures["driver_ib_ua"] = env.time_mean(t[window], core_vector(full, "@q.xdut.xcore.xdriver.xq1.qnpn13g2[ib]")[window]) * 1e6
     return figures
 
 

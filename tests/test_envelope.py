@@ -77,3 +77,18 @@ def test_bit_past_record_end_fails():
     t = np.linspace(0, 1e-9, 400)
     with pytest.raises(env.MeasureError):
         env.bit_errors(t, np.ones_like(t), [1, 1, 1, 1, 1, 1], 0.5e-9, 250e-12, 0.0, 0.5)
+
+
+def test_time_mean_of_unevenly_sampled_ramp():
+    from legook.envelope import time_mean
+    # y = t on 0 to 3, sampled densely near 0: over time 1.5, over samples far less
+    t = np.array([0.0, 0.01, 0.02, 0.03, 0.04, 0.05, 1.0, 3.0])
+    assert time_mean(t, t) == pytest.approx(1.5)
+    assert np.mean(t) < 0.6
+    assert time_mean(t, -t) == pytest.approx(-1.5)
+
+
+@pytest.mark.parametrize("t, y", [([0.0], [1.0]), ([1.0, 0.0], [1.0, 1.0]), ([0.0, 1.0, 2.0], [1.0, 2.0])])
+def test_time_mean_of_too_short_or_garbled_record_fails(t, y):
+    with pytest.raises(env.MeasureError):
+        env.time_mean(t, y)

@@ -72,6 +72,8 @@ def test_restore_puts_each_line_between_its_nets_and_halves_body_capacitance():
     assert caps[frozenset(("t", "col"))] == pytest.approx(3e-15)
     assert not any("_body" in line for line in lines)
     assert "Rfloat3 net_1_2 0 1e15" in lines
+    # the driver's HBT, numbered by the extraction, is named as in the schematic
+    assert "Xd_Xq mid din gnd gnd npn13g2 nx=8" in lines
 
 
 def test_restore_does_not_depend_on_the_order_of_the_resistor_ends():
@@ -86,6 +88,7 @@ def test_restore_does_not_depend_on_the_order_of_the_resistor_ends():
     (("Cw3 lc_body col 6e-15\n", ""), "no extracted capacitance on lc_body"),
     (("Cw4 t gnd 3e-15", "Cw4 t gnd"), "incomplete"),
     ((".ends core\n", ""), "no .ends"),
+    (("X0 mid din gnd", "X0 t din gnd"), "has no match in the schematic"),
 ])
 def test_garbled_extraction_fails(change, message):
     with pytest.raises(NetlistError, match=message):

@@ -87,3 +87,31 @@ def test_a_record_shorter_than_asked_fails():
     data[4] = {key: value[: value.size // 2] for key, value in data[4].items()}
     with pytest.raises(ValueError):
         trim.measure(data, END)
+
+
+def test_currents_are_averaged_over_time_not_over_samples():
+    data = record(POWER)
+    # the solver's steps crowd in one half of each carrier period: 2 samples where the
+    # base current is +1.04 mA, 20 where it is -1 mA; over time it averages +20 uA
+    period, gap = 1 / 60e9, 1e-16
+    times, values = [], []
+    for k in range(int(round(END / period))):
+        start = k * period
+        times += [start + gap, start + 0.5 * period - gap]
+        values += [1.04e-3, 1.04e-3]
+        times += list(np.linspace(start + 0.5 * period + gap, start + period - gap, 20))
+        values += [-1.0e-3] * 20
+    t, base = np.array(times), np.array(values)
+    n = t.size
+    amplitude = np.sqrt(2 * 50 * 1e-3 * 10 ** (POWER[31] / 10))
+    data[31] = {
+        "time": t,
+        "v(rf_out)": amplitude * np.sin(2 * np.pi * 60e9 * t),
+        "@q.xdut.xbias.xqfcb1.qnpn13g2[ie]": np.full(n, -1e-3),
+        "@q.xdut.xbias.xqfcb2.qnpn13g2[ie]": np.full(n, -1e-3),
+        "@q.xdut.xcore.xdriver.xq1.qnpn13g2[ib]": base,
+    }
+    figures = trim.measure(data, END)
+    assert np.mean(base) < -0.5e-3
+    assert figures["driver_ib_ua"] == pytest.approx(20.0, abs=2.0)
+    assert figures["vcb_follower_ma"] == pytest.approx(2.0)

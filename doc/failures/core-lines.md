@@ -53,3 +53,20 @@ The lines also cost simulation time: their inductance with the trees' node
 capacitance resolves resonances near 0.5 to 1 THz, and the whole transmitter
 takes about a third more time steps (5258 against 3395 in the first
 nanosecond at ff_cold). `tran` may now run 60 minutes.
+
+## Two measurements that the split view upset
+
+The whole CI run of commit 583502b failed two rows that had held.
+
+- `bias_vce` read 2.48 to 2.86 V. In the split view each CB collector lies on
+  its own net (`col1` to `col4`) while the joined schematic has one `col`, so
+  signoff left the four CB devices numbered instead of named, and the stress
+  figures took them for bias devices. `legook/segments.py` now gives each
+  numbered HBT its schematic name from its nets; the CB devices' Vce is 2.71 V
+  at tt and 2.86 V at ff_cold.
+- `driver_base_current` read -15.7 uA at ff_cold. `trim` took the mean of the
+  driver's base current over the solver's samples, which crowd where the
+  carrier is steep, and the lines moved them. Over time the same record gives
+  +9.0 uA (and the same continuous-wave run of the core before the lines
+  +9.1 uA, where the sample mean had read 128.4 uA). `trim` and `tran` now
+  average currents and power over time.
