@@ -1,7 +1,4 @@
-"""Series model of a drawn TopMetal2 line over its Metal5 return, written as a SPICE subcircuit.
-
-The line's capacitance is the extraction's, which the netlist puts at its two ends.
-"""
+"""Series model of a drawn TopMetal2 line over its Metal5 return, written as a SPICE subcircuit."""
 
 import argparse
 import math

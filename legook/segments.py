@@ -1,10 +1,4 @@
-"""The drawn lines of the core in its netlists.
-
-The kit's deck reads each RF segment as a device, but Magic extracts capacitance
-only where TopMetal2's resistor marker ends a net at the segment's pins. So the
-capacitance comes from a split view of the layout, compared with the schematic
-whose lines are joined up, and each marked resistor is then given back its line.
-"""
+"""The core's drawn lines, taken out of its schematic and put back into its split view's extraction."""
 
 import argparse
 import sys
