@@ -26,17 +26,19 @@ transistor benches the code comes from the bench through 1 kOhm.
 ## Results
 
 The benches that hold the driver and the cells (`tran`, `sp`, `trim`,
-`startup`, `loops`, `cell_balance`, `moddrv`) simulate the extracted core
-(capacitance only); the other blocks are schematic netlists (xschem, with
+`startup`, `loops`, `cell_balance`, `moddrv`) simulate the extracted core, in
+which every drawn line carries its series inductance and skin loss (see Lines
+below) and the wiring its extracted capacitance. Every figure of those benches
+includes the lines. The other blocks are schematic netlists (xschem, with
 junction areas and estimated wire loads). All figures are from
 `signoff run signoff/legook.toml` in CI at the corners of the specification.
 A row marked unmet stands in `signoff/pending`. signoff's own table labels
 every row "on the schematic", also those of the core, since each bench holds
 blocks that are not drawn beside it; its notes name those blocks, and the
-core in each run's netlist is the joined extraction.
+core in each run's netlist is the extraction with its lines.
 
 The figures below are from the whole CI run (`.ci/run` on a clean clone) of
-commit 24afcb8. The `tran` bench sends the
+commit 9b1bb42. The `tran` bench sends the
 hardest cases of PRBS-7 at 4 Gb/s (the longest OFF run, a lone ON bit, the
 longest ON run, a lone OFF bit, alternating bits) after an 8 ns ON preamble in
 which the current loop settles under drive, with a -3 dBm carrier and the
@@ -44,88 +46,110 @@ full-scale code.
 
 | Row (bench) | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| ON output, dBm (`tran`, extracted core) | 5 min | 9.45 | 7.09 | 6.50 | 10.35 | met |
-| ON/OFF ratio, dB (`tran`, extracted core) | 25 min | 37.4 | 35.1 | 36.1 | 39.8 | met |
-| Envelope rise, ps (`tran`) | 120 max | 56 | 95 | 76 | 31 | met |
-| Envelope fall, ps (`tran`) | 120 max | 83 | 109 | 72 | 61 | met |
+| ON output, dBm (`tran`, extracted core) | 5 min | 9.24 | 7.03 | 6.78 | 9.51 | met |
+| ON/OFF ratio, dB (`tran`, extracted core) | 25 min | 38.3 | 36.1 | 36.6 | 40.9 | met |
+| Envelope rise, ps (`tran`) | 120 max | 72 | 110 | 87 | 43 | met |
+| Envelope fall, ps (`tran`) | 120 max | 84 | 114 | 79 | 61 | met |
 | Bit errors (`tran`) | 0 | 0 | 0 | 0 | 0 | met |
-| DC power, mW (`tran`) | 120 max | 106.5 |  |  |  | met |
-| PAE, % (`tran`, stretch) | 10 min | 7.8 |  |  |  | stretch, unmet |
-| Input S11, dB (`sp`, extracted core) | -7 max | -17.8 | -16.2 | -17.2 | -9.8 | met |
-| mu ON (`sp`) | 1 min | 1.017 | 1.020 | 1.020 | 1.014 | met |
-| mu OFF (`sp`) | 1 min | 1.017 | 1.020 | 1.020 | 1.014 | met |
-| Detector slope, mV/dB (`detector`) | 20 min | 29.4 | 30.7 | 32.6 | 28.7 | met |
+| DC power, mW (`tran`) | 120 max | 105.9 |  |  |  | met |
+| PAE, % (`tran`, stretch) | 10 min | 7.5 |  |  |  | stretch, unmet |
+| Input S11 at full-scale code, dB (`sp`, extracted core) | -7 max | -20.8 | -18.0 | -18.5 | -11.6 | met |
+| Input S11 at code 0, dB (`sp`, extracted core) | -7 max | -11.7 | -14.6 | -12.1 | -8.1 | met |
+| mu ON (`sp`) | 1 min | 1.052 | 1.052 | 1.052 | 1.052 | met |
+| mu OFF (`sp`) | 1 min | 1.052 | 1.052 | 1.052 | 1.052 | met |
+| Output after calibration, dB from 3 dBm (model bench) | 1.5 max |  |  |  |  | unmet, pending |
+| Detector slope, mV/dB (`detector`) | 20 min | 25.9 | 24.6 | 26.1 | 27.0 | met |
+| Model against transistors, dB (model bench) | 0.7 max |  |  |  |  | not built, pending |
+| Eye on the model, % (model bench, stretch) | 70 min |  |  |  |  | not built |
 | Start-up, ns (`startup`) | 500 max | 182 | 212 | 208 | 153 | met |
-| Loop phase margin, deg (`loops`) | 45 min | 77.1 | 77.8 | 79.8 | 69.7 | met |
+| Loop phase margin, deg (`loops`) | 45 min | 77.2 | 77.8 | 80.4 | 69.7 | met |
+
+The row `pout_lines` holds the same ON output at ss_cold, the weakest corner,
+as the guard of the lines. The specification's S11 row holds in the ON state
+at any code, so `sp` runs the full-scale code and code 0 and its row takes the
+worse of the two. Lower codes match worse, and at ff_cold the lowest code is
+nearest the limit, at 58 GHz. The cascode isolates the ports by 73 dB or
+more, so mu is nearly the inverse of the output's reflection. Its least value,
+1.052, lies at 1 GHz, where the output network reflects most, the same at
+every corner and state, and above 40 GHz mu stays at 1.07 or more.
+
+The calibration row is unmet. The model and its bench are not built yet, and
+the built blocks already miss the row at ss_hot, where the detector and
+comparator trip 0.97 dB off and the comparator's three-sigma offset of 19.9 mV
+adds 0.81 dB at the settled detector slope of 24.6 mV/dB, 1.78 dB before the
+DAC step. The detector slope is read between 2.5 and 3.5 dBm of output, each
+level settled for 30 ns.
 
 Our own rows, from the architecture's budgets and the design review:
 
 | Row (bench) | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| Eye opening, % (`tran`) | 70 min | 89.6 | 77.6 | 85.6 | 92.4 | met |
-| Pulse shrink, ps (`tran`) | -30 to 30 | 8 | 40 | 2 | 13 | unmet, pending |
-| Lone ON bit, % of ON (`tran`) | 90 min | 114 | 101 | 117 | 110 | met |
-| Overshoot, dB (`tran`) | 0.5 max | 1.26 | 1.23 | 1.64 | 1.10 | unmet, pending |
-| CB base kick, mV (`tran`) | 50 max | 119 | 130 | 145 | 95 | unmet, pending |
-| OFF level, dBm (`tran`) | -27 max | -27.9 | -28.0 | -29.6 | -29.5 | met |
-| `vcb` droop, mV (`tran`) | 50 max | 18.3 | 19.2 | 15.1 | 14.5 | met |
-| lv device stress, V (`tran`) | 1.32 max | 1.277 | 1.168 | 1.209 | 1.395 | unmet, pending |
+| Eye opening, % (`tran`) | 70 min | 89.6 | 76.8 | 86.8 | 90.8 | met |
+| Pulse shrink, ps (`tran`) | -30 to 30 | 11 | 43 | 7 | 16 | unmet, pending |
+| Lone ON bit, % of ON (`tran`) | 90 min | 114 | 100 | 117 | 112 | met |
+| Overshoot, dB (`tran`) | 0.5 max | 1.25 | 1.21 | 1.63 | 1.18 | unmet, pending |
+| CB base kick, mV (`tran`) | 50 max | 118 | 130 | 145 | 94 | unmet, pending |
+| OFF level, dBm (`tran`) | -27 max | -29.1 | -29.1 | -29.8 | -31.4 | met |
+| `vcb` droop, mV (`tran`) | 50 max | 18.1 | 19.2 | 15.1 | 14.4 | met |
+| lv device stress, V (`tran`) | 1.32 max | 1.277 | 1.168 | 1.209 | 1.396 | unmet, pending |
 | lv device stress, V (`startup`) | 1.32 max | 1.200 | 1.108 | 1.202 | 1.320 | met |
-| hv device stress, V (`tran`) | 3.3 max | 2.90 | 2.76 | 2.83 | 3.05 | met |
+| hv device stress, V (`tran`) | 3.3 max | 2.90 | 2.76 | 2.83 | 3.02 | met |
 | hv device stress, V (`startup`) | 3.3 max | 2.50 | 2.40 | 2.40 | 2.60 | met |
-| CB Vce, V (`tran`) | 3.3 max | 2.78 | 2.43 | 2.50 | 3.11 | met |
-| CB Vcb, V (`tran`) | 3.5 max | 1.98 | 1.75 | 1.65 | 2.26 | met |
+| CB Vce, V (`tran`) | 3.3 max | 2.71 | 2.48 | 2.56 | 2.86 | met |
+| CB Vcb, V (`tran`) | 3.5 max | 1.96 | 1.76 | 1.72 | 2.05 | met |
 | CE Vce, V (`tran`) | 1.2 max | 0.91 | 0.85 | 0.96 | 0.94 | met |
-| Driver Vce, V (`tran`) | 2.2 max | 1.61 | 1.59 | 1.54 | 1.60 | met |
+| Driver Vce, V (`tran`) | 2.2 max | 1.54 | 1.52 | 1.47 | 1.55 | met |
 | Other HBT Vce, V (`tran`) | 1.6 max | 1.36 | 1.35 | 1.37 | 1.36 | met |
-| Full scale, dBm (`trim`) | 6.5 to 10.5 | 9.27 | 7.07 | 6.20 | 10.02 | unmet, pending |
-| Output at code 0, dBm (`trim`) | 1.5 max | 0.51 | -1.45 | -3.69 | 1.47 | met |
-| Step near 3 dBm, dB (`trim`) | 0.5 max | 0.36 | 0.33 | 0.36 | 0.32 | met |
-| `vcb` follower current, mA (`trim`) | 0 min | 1.11 | 1.07 | 1.04 | 1.22 | met |
-| Driver base current, uA (`trim`) | 0 min | 78.4 | 53.7 | 24.6 | 128.4 | met |
+| Full scale, dBm (`trim`) | 6.5 to 10.5 | 9.15 | 7.03 | 6.59 | 9.05 | met |
+| Output at code 0, dBm (`trim`) | 1.5 max | 0.69 | -0.99 | -3.12 | 0.60 | met |
+| Step near 3 dBm, dB (`trim`) | 0.5 max | 0.36 | 0.32 | 0.36 | 0.32 | met |
+| `vcb` follower current, mA (`trim`) | 0 min | 1.14 | 1.06 | 1.05 | 1.25 | met |
+| Driver base current, uA (`trim`) | 0 min | 25.8 | 58.2 | 16.7 | 9.0 | met |
 | DAC smallest step, LSB (`dac_codes`) | 0 min | 0.58 | 0.59 | 0.58 | 0.57 | met |
 | DAC largest step, dB (`dac_codes`) | 0.35 max | 0.30 | 0.29 | 0.30 | 0.31 | met |
 | DAC settling after a code step, ns (`dac_codes`) | 80 max | 55 | 64 | 55 | 50 | met |
-| Modulator edge skew, ps (`moddrv`) | -30 to 30 | -12.0 | -10.5 | -19.2 | -10.3 | met |
-| Modulator lone bit at a cell, ps (`moddrv`) | 220 to 280 | 245.0 | 226.9 | 249.6 | 251.8 | met |
+| Modulator edge skew, ps (`moddrv`) | -30 to 30 | -12.0 | -10.5 | -19.2 | -12.0 | met |
+| Modulator lone bit at a cell, ps (`moddrv`) | 220 to 280 | 245.0 | 226.9 | 249.6 | 251.7 | met |
 | Modulator lv stress, V (`moddrv`) | 1.32 max | 1.276 | 1.168 | 1.209 | 1.395 | unmet, pending |
 | Comparator trip error, dB (`comparator`) | 0.63 max | 0.16 | 0.97 | -0.22 | -0.47 | unmet, pending |
 | Comparator decision, ns (`comparator_cm`) | 1 max | 2.29 | 4.03 | 3.07 | 1.44 | unmet, pending |
 | Comparator wrong probes (`comparator_cm`) | 0 | 0 | 2 | 2 | 0 | unmet, pending |
 | Comparator offset, thn 0.1 V, mV (`comparator_cm`) | 10 max | 0.8 | 3.9 | -15.9 | 1.2 | unmet, pending |
-| Comparator offset, thp 1.0 V, mV (`comparator_cm`) | 10 max | -0.2 | -0.1 | -3.1 | -1.2 | met |
-| Comparator lv stress, V (`comparator_cm`) | 1.32 max | 1.250 | 1.122 | 1.159 | 1.378 | unmet, pending |
+| Comparator offset, thp 1.0 V, mV (`comparator_cm`) | 10 max | -0.3 | -0.1 | -3.1 | -1.2 | met |
+| Comparator lv stress, V (`comparator_cm`) | 1.32 max | 1.249 | 1.122 | 1.160 | 1.379 | unmet, pending |
 
 Mismatch rows, 30 fixed seeds at tt: detector offset 5.48 mV (6 mV at three
 sigma, met), DAC smallest step 0.52 LSB over all codes (met), comparator offset
 19.9 mV (10 mV at three sigma, unmet) and the spread of the four cells'
-currents up to 41.4 % on the extracted core (10 %, unmet).
+currents up to 41.3 % on the extracted core (10 %, unmet).
 
 The drawn core alone (`signoff/legook_core.toml`, same run): DRC clean, LVS
-matched (98 devices, 11 ports), 61,154 um2, 43.7 fF of wiring on `dout` and
-60.2 fF on `col`, and the planted layout fault caught by LVS.
+matched through the kit's KLayout deck (112 devices, the 14 lines among them,
+and 11 ports), 63,424 um2, 50.7 fF of wiring on the input tree and 71.0 fF on
+the output tree, and the planted layout fault caught by LVS.
 
 The `tran` bench also prints the edge latency and skew, the `vcb` average
 current and the DC power per supply. The `trim` bench runs four codes (31, 16,
 8, 0), each from its own operating point for 24 ns of carrier: the carrier's
 start moves the cells' current loop and heats the HBTs (the kit's thermal time
 constant is about 5 ns), and full scale drifts down by several tenths of a dB
-as they heat. Because the DAC steps are nearly equal in dB, the largest step
-near 3 dBm is read from the slope between the measured codes. The `loops`
-bench breaks each loop inside the bias block and prints each margin with its
-unity-gain frequency.
+as they heat. At 24 ns code 0 still falls by 0.01 dB/ns at tt and 0.04 dB/ns
+at ss_cold, so the lower codes read a few hundredths of a dB high. Because the
+DAC steps are nearly equal in dB, the largest step near 3 dBm is read from the
+slope between the measured codes. Currents and power are averaged over time.
+The `loops` bench breaks each loop inside the bias block and prints each margin
+with its unity-gain frequency.
 
 CI is over its time aims of 30 minutes on 8 cores and 100 minutes on 2 cores.
-The run of commit 24afcb8 took 78 minutes pinned to six cores
-(`taskset -c 2-7`), while a two-core run of the earlier commit f32f4bc held
-the other two; its `trim` bench ran 50 to 63 minutes a corner, since every code
-now runs 24 ns of carrier. The two-core run (`taskset -c 0,1`) of commit
-f32f4bc, whose `trim` bench ran five codes for 102.5 ns in all, took 161
-minutes. A run on all 8 cores alone has not been timed since.
+The run of commit 9b1bb42 took 68 minutes on 8 cores with nothing beside it,
+and 334 CPU minutes. Its `trim` bench took 185 of them, and 54 minutes at
+ff_cold alone, the longest job; `tran` took 40 (12 at most a corner). No
+two-core run has been timed since commit f32f4bc (161 minutes, before the
+lines); at 334 CPU minutes it would take more than 167.
 
 The operating point of the whole transmitter converges at some corners only by
 ngspice's transient fallback, which ramps the supplies as the start-up bench
-does; signoff notes it for `tran`, `sp`, `trim` and `cell_balance`.
+does; signoff notes it for `sp` and `cell_balance`.
 
 ## Getting started
 

@@ -45,9 +45,11 @@ promising cases (the `tran` deck's carrier and load, data high).
 
 ## Result
 
-`tran` on the extracted core with its lines: 9.25 dBm at tt, 7.06 at ss_hot and
-6.79 at ss_cold. The small-signal gain at 60 GHz is within 1 dB of its peak at
-every corner, and the peak lies at 56 to 60 GHz.
+In the whole CI run of commit 9b1bb42, `tran` on the extracted core with its
+lines gives 9.24 dBm at tt, 7.03 at ss_hot, 6.78 at ss_cold and 9.51 at
+ff_cold. In `sp` of the same run the small-signal gain at 60 GHz (ON, full
+scale) lies within 1.4 dB of its peak at every corner, the most at ss_hot,
+and the peak lies at 56 to 60 GHz.
 
 The lines also cost simulation time: their inductance with the trees' node
 capacitance resolves resonances near 0.5 to 1 THz, and the whole transmitter
