@@ -133,9 +133,11 @@ current and the DC power per supply. The `trim` bench runs four codes (31, 16,
 8, 0), each from its own operating point for 24 ns of carrier: the carrier's
 start moves the cells' current loop and heats the HBTs (the kit's thermal time
 constant is about 5 ns), and full scale drifts down by several tenths of a dB
-as they heat. At 24 ns code 0 still falls by 0.01 dB/ns at tt and 0.04 dB/ns
-at ss_cold, so the lower codes read a few hundredths of a dB high. Because the
-DAC steps are nearly equal in dB, the largest step near 3 dBm is read from the
+as they heat. At 24 ns the lower codes have not quite settled: over the last
+4 ns code 0 falls by 0.02 dB/ns at tt and 0.06 dB/ns at ss_cold and rises by
+0.03 dB/ns at ff_cold. If the drift decays with the 5 ns thermal constant, the
+lower codes read 0.1 to 0.3 dB off, high at the slow corners and low at
+ff_cold, where the `trim_range` row has 0.9 dB left. Because the DAC steps are nearly equal in dB, the largest step near 3 dBm is read from the
 slope between the measured codes. Currents and power are averaged over time.
 The `loops` bench breaks each loop inside the bias block and prints each margin
 with its unity-gain frequency.
