@@ -35,7 +35,9 @@ junction areas and estimated wire loads). All figures are from
 A row marked unmet stands in `signoff/pending`. signoff's own table labels
 every row "on the schematic", also those of the core, since each bench holds
 blocks that are not drawn beside it; its notes name those blocks, and the
-core in each run's netlist is the extraction with its lines.
+core in each run's netlist is the extraction with its lines. In the tables,
+"extracted core" means that extraction among schematic blocks, and
+"schematic" means schematic netlists alone.
 
 The figures below are from the whole CI run (`.ci/run` on a clean clone) of
 commit 9b1bb42. The `tran` bench sends the
@@ -44,25 +46,25 @@ longest ON run, a lone OFF bit, alternating bits) after an 8 ns ON preamble in
 which the current loop settles under drive, with a -3 dBm carrier and the
 full-scale code.
 
-| Row (bench) | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| ON output, dBm (`tran`, extracted core) | 5 min | 9.24 | 7.03 | 6.78 | 9.51 | met |
-| ON/OFF ratio, dB (`tran`, extracted core) | 25 min | 38.3 | 36.1 | 36.6 | 40.9 | met |
-| Envelope rise, ps (`tran`) | 120 max | 72 | 110 | 87 | 43 | met |
-| Envelope fall, ps (`tran`) | 120 max | 84 | 114 | 79 | 61 | met |
-| Bit errors (`tran`) | 0 | 0 | 0 | 0 | 0 | met |
-| DC power, mW (`tran`) | 120 max | 105.9 |  |  |  | met |
-| PAE, % (`tran`, stretch) | 10 min | 7.5 |  |  |  | stretch, unmet |
-| Input S11 at full-scale code, dB (`sp`, extracted core) | -7 max | -20.8 | -18.0 | -18.5 | -11.6 | met |
-| Input S11 at code 0, dB (`sp`, extracted core) | -7 max | -11.7 | -14.6 | -12.1 | -8.1 | met |
-| mu ON (`sp`) | 1 min | 1.052 | 1.052 | 1.052 | 1.052 | met |
-| mu OFF (`sp`) | 1 min | 1.052 | 1.052 | 1.052 | 1.052 | met |
-| Output after calibration, dB from 3 dBm (model bench) | 1.5 max |  |  |  |  | unmet, pending |
-| Detector slope, mV/dB (`detector`) | 20 min | 25.9 | 24.6 | 26.1 | 27.0 | met |
-| Model against transistors, dB (model bench) | 0.7 max |  |  |  |  | not built, pending |
-| Eye on the model, % (model bench, stretch) | 70 min |  |  |  |  | not built |
-| Start-up, ns (`startup`) | 500 max | 182 | 212 | 208 | 153 | met |
-| Loop phase margin, deg (`loops`) | 45 min | 77.2 | 77.8 | 80.4 | 69.7 | met |
+| Row (bench) | Netlist | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|---|
+| ON output, dBm (`tran`) | extracted core | 5 min | 9.24 | 7.03 | 6.78 | 9.51 | met |
+| ON/OFF ratio, dB (`tran`) | extracted core | 25 min | 38.3 | 36.1 | 36.6 | 40.9 | met |
+| Envelope rise, ps (`tran`) | extracted core | 120 max | 72 | 110 | 87 | 43 | met |
+| Envelope fall, ps (`tran`) | extracted core | 120 max | 84 | 114 | 79 | 61 | met |
+| Bit errors (`tran`) | extracted core | 0 | 0 | 0 | 0 | 0 | met |
+| DC power, mW (`tran`) | extracted core | 120 max | 105.9 |  |  |  | met |
+| PAE, % (`tran`, stretch) | extracted core | 10 min | 7.5 |  |  |  | stretch, unmet |
+| Input S11 at full-scale code, dB (`sp`) | extracted core | -7 max | -20.8 | -18.0 | -18.5 | -11.6 | met |
+| Input S11 at code 0, dB (`sp`) | extracted core | -7 max | -11.7 | -14.6 | -12.1 | -8.1 | met |
+| mu ON (`sp`) | extracted core | 1 min | 1.052 | 1.052 | 1.052 | 1.052 | met |
+| mu OFF (`sp`) | extracted core | 1 min | 1.052 | 1.052 | 1.052 | 1.052 | met |
+| Output after calibration, dB from 3 dBm (model bench) | not built | 1.5 max |  |  |  |  | unmet, pending |
+| Detector slope, mV/dB (`detector`) | schematic | 20 min | 25.9 | 24.6 | 26.1 | 27.0 | met |
+| Model against transistors, dB (model bench) | not built | 0.7 max |  |  |  |  | not built, pending |
+| Eye on the model, % (model bench, stretch) | not built | 70 min |  |  |  |  | not built |
+| Start-up, ns (`startup`) | extracted core | 500 max | 182 | 212 | 208 | 153 | met |
+| Loop phase margin, deg (`loops`) | extracted core | 45 min | 77.2 | 77.8 | 80.4 | 69.7 | met |
 
 The row `pout_lines` holds the same ON output at ss_cold, the weakest corner,
 as the guard of the lines. The specification's S11 row holds in the ON state
@@ -82,41 +84,41 @@ level settled for 30 ns.
 
 Our own rows, from the architecture's budgets and the design review:
 
-| Row (bench) | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
-|---|---|---|---|---|---|---|
-| Eye opening, % (`tran`) | 70 min | 89.6 | 76.8 | 86.8 | 90.8 | met |
-| Pulse shrink, ps (`tran`) | -30 to 30 | 11 | 43 | 7 | 16 | unmet, pending |
-| Lone ON bit, % of ON (`tran`) | 90 min | 114 | 100 | 117 | 112 | met |
-| Overshoot, dB (`tran`) | 0.5 max | 1.25 | 1.21 | 1.63 | 1.18 | unmet, pending |
-| CB base kick, mV (`tran`) | 50 max | 118 | 130 | 145 | 94 | unmet, pending |
-| OFF level, dBm (`tran`) | -27 max | -29.1 | -29.1 | -29.8 | -31.4 | met |
-| `vcb` droop, mV (`tran`) | 50 max | 18.1 | 19.2 | 15.1 | 14.4 | met |
-| lv device stress, V (`tran`) | 1.32 max | 1.277 | 1.168 | 1.209 | 1.396 | unmet, pending |
-| lv device stress, V (`startup`) | 1.32 max | 1.200 | 1.108 | 1.202 | 1.320 | met |
-| hv device stress, V (`tran`) | 3.3 max | 2.90 | 2.76 | 2.83 | 3.02 | met |
-| hv device stress, V (`startup`) | 3.3 max | 2.50 | 2.40 | 2.40 | 2.60 | met |
-| CB Vce, V (`tran`) | 3.3 max | 2.71 | 2.48 | 2.56 | 2.86 | met |
-| CB Vcb, V (`tran`) | 3.5 max | 1.96 | 1.76 | 1.72 | 2.05 | met |
-| CE Vce, V (`tran`) | 1.2 max | 0.91 | 0.85 | 0.96 | 0.94 | met |
-| Driver Vce, V (`tran`) | 2.2 max | 1.54 | 1.52 | 1.47 | 1.55 | met |
-| Other HBT Vce, V (`tran`) | 1.6 max | 1.36 | 1.35 | 1.37 | 1.36 | met |
-| Full scale, dBm (`trim`) | 6.5 to 10.5 | 9.15 | 7.03 | 6.59 | 9.05 | met |
-| Output at code 0, dBm (`trim`) | 1.5 max | 0.69 | -0.99 | -3.12 | 0.60 | met |
-| Step near 3 dBm, dB (`trim`) | 0.5 max | 0.36 | 0.32 | 0.36 | 0.32 | met |
-| `vcb` follower current, mA (`trim`) | 0 min | 1.14 | 1.06 | 1.05 | 1.25 | met |
-| Driver base current, uA (`trim`) | 0 min | 25.8 | 58.2 | 16.7 | 9.0 | met |
-| DAC smallest step, LSB (`dac_codes`) | 0 min | 0.58 | 0.59 | 0.58 | 0.57 | met |
-| DAC largest step, dB (`dac_codes`) | 0.35 max | 0.30 | 0.29 | 0.30 | 0.31 | met |
-| DAC settling after a code step, ns (`dac_codes`) | 80 max | 55 | 64 | 55 | 50 | met |
-| Modulator edge skew, ps (`moddrv`) | -30 to 30 | -12.0 | -10.5 | -19.2 | -12.0 | met |
-| Modulator lone bit at a cell, ps (`moddrv`) | 220 to 280 | 245.0 | 226.9 | 249.6 | 251.7 | met |
-| Modulator lv stress, V (`moddrv`) | 1.32 max | 1.276 | 1.168 | 1.209 | 1.395 | unmet, pending |
-| Comparator trip error, dB (`comparator`) | 0.63 max | 0.16 | 0.97 | -0.22 | -0.47 | unmet, pending |
-| Comparator decision, ns (`comparator_cm`) | 1 max | 2.29 | 4.03 | 3.07 | 1.44 | unmet, pending |
-| Comparator wrong probes (`comparator_cm`) | 0 | 0 | 2 | 2 | 0 | unmet, pending |
-| Comparator offset, thn 0.1 V, mV (`comparator_cm`) | 10 max | 0.8 | 3.9 | -15.9 | 1.2 | unmet, pending |
-| Comparator offset, thp 1.0 V, mV (`comparator_cm`) | 10 max | -0.3 | -0.1 | -3.1 | -1.2 | met |
-| Comparator lv stress, V (`comparator_cm`) | 1.32 max | 1.249 | 1.122 | 1.160 | 1.379 | unmet, pending |
+| Row (bench) | Netlist | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|---|
+| Eye opening, % (`tran`) | extracted core | 70 min | 89.6 | 76.8 | 86.8 | 90.8 | met |
+| Pulse shrink, ps (`tran`) | extracted core | -30 to 30 | 11 | 43 | 7 | 16 | unmet, pending |
+| Lone ON bit, % of ON (`tran`) | extracted core | 90 min | 114 | 100 | 117 | 112 | met |
+| Overshoot, dB (`tran`) | extracted core | 0.5 max | 1.25 | 1.21 | 1.63 | 1.18 | unmet, pending |
+| CB base kick, mV (`tran`) | extracted core | 50 max | 118 | 130 | 145 | 94 | unmet, pending |
+| OFF level, dBm (`tran`) | extracted core | -27 max | -29.1 | -29.1 | -29.8 | -31.4 | met |
+| `vcb` droop, mV (`tran`) | extracted core | 50 max | 18.1 | 19.2 | 15.1 | 14.4 | met |
+| lv device stress, V (`tran`) | extracted core | 1.32 max | 1.277 | 1.168 | 1.209 | 1.396 | unmet, pending |
+| lv device stress, V (`startup`) | extracted core | 1.32 max | 1.200 | 1.108 | 1.202 | 1.320 | met |
+| hv device stress, V (`tran`) | extracted core | 3.3 max | 2.90 | 2.76 | 2.83 | 3.02 | met |
+| hv device stress, V (`startup`) | extracted core | 3.3 max | 2.50 | 2.40 | 2.40 | 2.60 | met |
+| CB Vce, V (`tran`) | extracted core | 3.3 max | 2.71 | 2.48 | 2.56 | 2.86 | met |
+| CB Vcb, V (`tran`) | extracted core | 3.5 max | 1.96 | 1.76 | 1.72 | 2.05 | met |
+| CE Vce, V (`tran`) | extracted core | 1.2 max | 0.91 | 0.85 | 0.96 | 0.94 | met |
+| Driver Vce, V (`tran`) | extracted core | 2.2 max | 1.54 | 1.52 | 1.47 | 1.55 | met |
+| Other HBT Vce, V (`tran`) | extracted core | 1.6 max | 1.36 | 1.35 | 1.37 | 1.36 | met |
+| Full scale, dBm (`trim`) | extracted core | 6.5 to 10.5 | 9.15 | 7.03 | 6.59 | 9.05 | met |
+| Output at code 0, dBm (`trim`) | extracted core | 1.5 max | 0.69 | -0.99 | -3.12 | 0.60 | met |
+| Step near 3 dBm, dB (`trim`) | extracted core | 0.5 max | 0.36 | 0.32 | 0.36 | 0.32 | met |
+| `vcb` follower current, mA (`trim`) | extracted core | 0 min | 1.14 | 1.06 | 1.05 | 1.25 | met |
+| Driver base current, uA (`trim`) | extracted core | 0 min | 25.8 | 58.2 | 16.7 | 9.0 | met |
+| DAC smallest step, LSB (`dac_codes`) | schematic | 0 min | 0.58 | 0.59 | 0.58 | 0.57 | met |
+| DAC largest step, dB (`dac_codes`) | schematic | 0.35 max | 0.30 | 0.29 | 0.30 | 0.31 | met |
+| DAC settling after a code step, ns (`dac_codes`) | schematic | 80 max | 55 | 64 | 55 | 50 | met |
+| Modulator edge skew, ps (`moddrv`) | extracted core | -30 to 30 | -12.0 | -10.5 | -19.2 | -12.0 | met |
+| Modulator lone bit at a cell, ps (`moddrv`) | extracted core | 220 to 280 | 245.0 | 226.9 | 249.6 | 251.7 | met |
+| Modulator lv stress, V (`moddrv`) | extracted core | 1.32 max | 1.276 | 1.168 | 1.209 | 1.395 | unmet, pending |
+| Comparator trip error, dB (`comparator`) | schematic | 0.63 max | 0.16 | 0.97 | -0.22 | -0.47 | unmet, pending |
+| Comparator decision, ns (`comparator_cm`) | schematic | 1 max | 2.29 | 4.03 | 3.07 | 1.44 | unmet, pending |
+| Comparator wrong probes (`comparator_cm`) | schematic | 0 | 0 | 2 | 2 | 0 | unmet, pending |
+| Comparator offset, thn 0.1 V, mV (`comparator_cm`) | schematic | 10 max | 0.8 | 3.9 | -15.9 | 1.2 | unmet, pending |
+| Comparator offset, thp 1.0 V, mV (`comparator_cm`) | schematic | 10 max | -0.3 | -0.1 | -3.1 | -1.2 | met |
+| Comparator lv stress, V (`comparator_cm`) | schematic | 1.32 max | 1.249 | 1.122 | 1.160 | 1.379 | unmet, pending |
 
 Mismatch rows, 30 fixed seeds at tt: detector offset 5.48 mV (6 mV at three
 sigma, met), DAC smallest step 0.52 LSB over all codes (met), comparator offset
@@ -137,8 +139,9 @@ as they heat. At 24 ns the lower codes have not quite settled: over the last
 4 ns code 0 falls by 0.02 dB/ns at tt and 0.06 dB/ns at ss_cold and rises by
 0.03 dB/ns at ff_cold. If the drift decays with the 5 ns thermal constant, the
 lower codes read 0.1 to 0.3 dB off, high at the slow corners and low at
-ff_cold, where the `trim_range` row has 0.9 dB left. Because the DAC steps are nearly equal in dB, the largest step near 3 dBm is read from the
-slope between the measured codes. Currents and power are averaged over time.
+ff_cold, where the `trim_range` row has 0.9 dB left. Because the DAC steps
+are nearly equal in dB, the largest step near 3 dBm is read from the slope
+between the measured codes. Currents and power are averaged over time.
 The `loops` bench breaks each loop inside the bias block and prints each margin
 with its unity-gain frequency.
 

@@ -54,5 +54,14 @@ The carrier's amplitude ramped over 4 ns, so that the loop could follow it.
 The current still overshoots, and code 0 reads -1.08 dBm at 15.5 ns, slower
 than with the step. Not kept.
 
-The trim bench keeps 24 ns a code below full scale, so CI stays above its
-30-minute aim on 8 cores.
+## Attempt: a coarser time step
+
+With the drawn lines in, every trim record runs at the 0.4 ps step ceiling
+(60148 points in 24 ns), so a 0.8 ps ceiling might have halved the bench. The
+deck of the CI run of commit 9b1bb42 at tt, code 31 alone, run outside CI with
+0.8 ps took 42126 points, only 30 % fewer, and no less CPU (about 16 minutes
+under load, against about 12; why was not looked into), and it read 8.96 dBm
+against 9.15. Not kept.
+
+The trim bench keeps 24 ns a code, so CI stays above its aims: 334 CPU minutes
+for commit 9b1bb42, 185 of them in `trim`.
