@@ -7,12 +7,17 @@ Xdet rf_out det rep i_det vcc 0 legook_detector
 Vvcc vcc 0 {vdd}
 Vvddl vddl 0 {vddl}
 
-* CODE, each bit at 0 or vddl through 1 kOhm
-Vbit4 bit4 0 {vddl}
-Vbit3 bit3 0 {vddl}
-Vbit2 bit2 0 {vddl}
-Vbit1 bit1 0 {vddl}
-Vbit0 bit0 0 {vddl}
+* CODE, each bit through 1 kOhm
+* Each bit follows vcode's level: exact at whole levels, and moving linearly
+* between them, so that a DC sweep of vcode passes from code to code smoothly.
+.func code_bit(n, w) {floor(n / w) - 2 * floor(n / (2 * w))}
+.func code_level(s, w) {code_bit(floor(s), w) + (s - floor(s)) * (code_bit(floor(s) + 1, w) - code_bit(floor(s), w))}
+Vcode code 0 0
+Bbit4 bit4 0 v = {vddl} * code_level(v(code), 16)
+Bbit3 bit3 0 v = {vddl} * code_level(v(code), 8)
+Bbit2 bit2 0 v = {vddl} * code_level(v(code), 4)
+Bbit1 bit1 0 v = {vddl} * code_level(v(code), 2)
+Bbit0 bit0 0 v = {vddl} * code_level(v(code), 1)
 Rcode4 bit4 code4 1k
 Rcode3 bit3 code3 1k
 Rcode2 bit2 code2 1k
@@ -31,29 +36,16 @@ Rrf rf_out 0 50
 .nodeset v(i_trim)=1.2
 
 .control
-save i(vitrim) v(vddl)
+save i(vitrim)
 
 * CODE LEVELS
-* The bits are set by alter, so the circuit keeps its mismatch draw from code to code.
-* Every operating point opens a new plot, so the loop keeps its vectors in const
-* and returns there after each one.
-op
-let high = v(vddl)
-set high = $&high
-setplot const
+* One sweep, ten points a code, keeps the mismatch draw and starts each code
+* from the last; every tenth point is a whole code.
+dc vcode 0 31 0.1
 let level = vector(32)
 let code = 0
 repeat 32
-  let bit = 0
-  repeat 5
-    let weight = 2 ^ bit
-    let value = $high * (floor(code / weight) - 2 * floor(code / (2 * weight)))
-    alter vbit$&bit dc = $&value
-    let bit = bit + 1
-  end
-  op
-  let const.level[const.code] = i(vitrim)
-  setplot const
+  let level[code] = i(vitrim)[10 * code]
   let code = code + 1
 end
 

@@ -28,13 +28,4 @@ Vcode1 code1_src 0 {vddl}
 Vcode0 code0_src 0 {vddl}
 
 .include $ROOT/benches/tx_options.inc
-.control
-set filetype=binary
-* the stress figures read every device terminal, so every node is kept; the
-* followers' currents give the current of the vcb rail
-save all
-save @q.xdut.xbias.xqfcb1.qnpn13g2[ie] @q.xdut.xbias.xqfcb2.qnpn13g2[ie]
-tran 0.4p 17.2n 0 0.4p
-write tran.raw
-.endc
 .end

@@ -1,6 +1,34 @@
-* Legook transmitter, carrier output against the trim code
-.control
-set codes = ( 31 16 8 0 )
-.endc
-.include $ROOT/benches/trim_run.inc
+* Legook transmitter with the carrier on and data high, for the output against the trim code
+.include $ROOT/benches/tx_bench.inc
+
+* SUPPLIES
+Vvcc vcc 0 {vdd}
+Vvddl vddl 0 {vddl}
+
+* CARRIER, -3 dBm available from 50 ohm
+Vrf rf_src 0 dc 0 sin(0 0.4467 60e9)
+Rrf rf_src rf_in 50
+Rload rf_out 0 50
+
+* DATA HIGH
+Vdata data_src 0 {vddl}
+Rdata data_src data_in 50
+
+* CODE
+* Each bit follows vcode's level: exact at whole levels, and moving linearly
+* between them, so that a DC sweep of vcode passes from code to code smoothly.
+.func code_bit(n, w) {floor(n / w) - 2 * floor(n / (2 * w))}
+.func code_level(s, w) {code_bit(floor(s), w) + (s - floor(s)) * (code_bit(floor(s) + 1, w) - code_bit(floor(s), w))}
+Vcode code 0 31
+Bcode4 code4_src 0 v = {vddl} * code_level(v(code), 16)
+Bcode3 code3_src 0 v = {vddl} * code_level(v(code), 8)
+Bcode2 code2_src 0 v = {vddl} * code_level(v(code), 4)
+Bcode1 code1_src 0 v = {vddl} * code_level(v(code), 2)
+Bcode0 code0_src 0 v = {vddl} * code_level(v(code), 1)
+
+.include $ROOT/benches/tx_options.inc
+* The carrier runs integrate by the trapezoidal rule, which takes about half the
+* points of gear at the same error control. Against gear at 0.4 ps, code 0 and
+* full scale at tt moved by 0.011 and 0.002 dB at 24 ns.
+.options method=trap
 .end

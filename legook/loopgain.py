@@ -333,8 +333,8 @@ STOPS = {
 }
 
 
-def run_ngspice(folder, deck, log_name, root):
-    """Run ngspice, and stop it at the first line of the log that STOPS names."""
+def run_ngspice(folder, deck, log_name, root, stops=STOPS):
+    """Run ngspice, and stop it at the first line of the log that stops names."""
     log_path = os.path.join(folder, log_name)
     with open(log_path, "w") as log:
         process = subprocess.Popen(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT,
@@ -344,7 +344,7 @@ def run_ngspice(folder, deck, log_name, root):
             while True:
                 running = process.poll() is None
                 seen = (seen + reader.read())[-4096:]
-                for line, reason in STOPS.items():
+                for line, reason in stops.items():
                     if line in seen:
                         if running:
                             process.kill()

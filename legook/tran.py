@@ -6,10 +6,10 @@ import sys
 
 import numpy as np
 
+from . import bare
 from . import envelope as env
-from .raw import read_raw, vector, core_vector, RawError
+from .raw import vector, core_vector, RawError
 from . import stress
-from .netlist import read_deck
 from .report import report
 
 CARRIER_HZ = 60e9
@@ -185,23 +185,73 @@ def _runs(bits):
     return runs
 
 
+# STATIC BLOCKS
+
+def add_static_share(figures, plot, op, whole_text, pin_dbm):
+    """Put back the share of the blocks that the run left out, from the whole transmitter's operating point.
+
+    Their terminal voltages are those of the operating point, and their DC power is
+    the whole circuit's power there less the run's own at its first point.
+    """
+    point = {**op, "time": np.array([0.0])}
+    for name, value in stress.figures(whole_text, point).items():
+        figures[name] = max(figures.get(name, value), value)
+    for supply, key in (("vcc", "pdc_vcc_mw"), ("vddl", "pdc_vddl_mw")):
+        whole = float(np.real(vector(op, f"v({supply})"))[0] * -np.real(vector(op, f"i(v{supply})"))[0])
+        own = float(vector(plot, f"v({supply})")[0] * -vector(plot, f"i(v{supply})")[0])
+        figures[key] += (whole - own) * 1e3
+    figures["pdc_mw"] = figures["pdc_vcc_mw"] + figures["pdc_vddl_mw"]
+    pout_mw = 10 ** (figures["pout_on_dbm"] / 10)
+    figures["pae_pct"] = 100 * (pout_mw - 10 ** (pin_dbm / 10)) / figures["pdc_mw"]
+    return figures
+
+
+def op_control():
+    return "\n".join([".control", "set filetype=binary", "save all", "op", "write tran_op.raw", ".endc", ".end"]) + "\n"
+
+
+def tran_control(end_s, step_s):
+    # the stress figures read every device terminal, so every node is kept; the
+    # followers' currents give the current of the vcb rail
+    lines = [".control", "set filetype=binary", "save all",
+             "save @q.xdut.xbias.xqfcb1.qnpn13g2[ie] @q.xdut.xbias.xqfcb2.qnpn13g2[ie]",
+             f"tran {step_s:g} {end_s:g} 0 {step_s:g}", "write tran.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(bench, end_s, step_s, first_bit_s, bit_s, count, pin_dbm):
+    """The whole transmitter's operating point, then the pattern on the bare one."""
+    points = [plot for label, plot in bench.whole("tran_op", op_control()) if "operating" in label.lower()]
+    if len(points) != 1:
+        raise RawError(f"tran_op.raw holds {len(points)} operating points, not one")
+    op = points[0]
+    trim_a, det_a = (float(np.real(vector(op, name))[0]) for name in bare.PROBES)
+    start = bare.operating_point(op, 0, bench.left_out)
+    plot = bench.carrier("tran", trim_a, det_a, start, tran_control(end_s, step_s))
+    figures = measure(plot, bench.devices(bare.bare_netlist(bench.body, trim_a, det_a)), first_bit_s, bit_s,
+                      count, pin_dbm)
+    return add_static_share(figures, plot, op, bench.devices(bare.probed_netlist(bench.body)), pin_dbm)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--raw", default="tran.raw")
-    parser.add_argument("--deck", default="run.sp")
+    parser.add_argument("deck", help="the transmitter's bench, without .control")
+    parser.add_argument("--end-ns", type=float, required=True)
+    parser.add_argument("--step-ps", type=float, required=True)
     parser.add_argument("--first-bit-ns", type=float, required=True)
     parser.add_argument("--bit-ps", type=float, required=True)
     parser.add_argument("--bits", type=int, required=True)
     parser.add_argument("--pin-dbm", type=float, required=True)
     args = parser.parse_args(argv)
+
     def compute():
-        plots = read_raw(os.path.join(args.dir, args.raw))
-        deck = read_deck(os.path.join(args.dir, args.deck))
-        plot = [p for name, p in plots if "transient" in name.lower()]
-        if not plot:
-            raise RawError("no transient plot in the raw file")
-        return measure(plot[-1], deck, args.first_bit_ns * 1e-9, args.bit_ps * 1e-12, args.bits, args.pin_dbm)
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not os.environ.get(key):
+                raise ValueError(f"{key} is not set")
+        bench = bare.Bench(args.deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                           os.environ.get("SIGNOFF_DIR", "."), os.getcwd())
+        return run(bench, args.end_ns * 1e-9, args.step_ps * 1e-12, args.first_bit_ns * 1e-9, args.bit_ps * 1e-12,
+                   args.bits, args.pin_dbm)
 
     return report("tran", compute)
 

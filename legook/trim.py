@@ -1,4 +1,4 @@
-"""Carrier output against the trim code, from one continuous-wave run a code."""
+"""Carrier output against the trim code, from continuous-wave runs of the transmitter."""
 
 import argparse
 import os
@@ -6,13 +6,23 @@ import sys
 
 import numpy as np
 
+from . import bare
 from . import envelope as env
 from .raw import read_raw, vector, core_vector, RawError
 from .report import report
 
 CARRIER_HZ = 60e9
 WINDOW_S = 0.5e-9
+CODES = 32
+TARGET_DBM = 3.0
+STEP_RANGE_DBM = (2.0, 4.0)
+CODE_SOURCE = "vcode"
+LAW_POINTS = 10  # sweep points a code
+SAVES = ["v(rf_out)", "@q.xdut.xbias.xqfcb1.qnpn13g2[ie]", "@q.xdut.xbias.xqfcb2.qnpn13g2[ie]",
+         "@q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]"]
 
+
+# LEVELS AND STEPS
 
 def record_end(plot, end_s):
     """Last time of a record, which must run to end_s at least."""
@@ -29,6 +39,17 @@ def level_dbm(plot, end_s):
     return env.power_dbm(env.level(t_env, amp, last - WINDOW_S, last))
 
 
+def _segments(power, middle, low_dbm, high_dbm):
+    """(distance from the range, lower code, upper code) for each pair of neighbouring measured codes."""
+    codes = sorted(power)
+    segments = []
+    for lower, upper in zip(codes, codes[1:]):
+        a, b = power[lower], power[upper]
+        inside = min(a, b) <= high_dbm and max(a, b) >= low_dbm
+        segments.append((0.0 if inside else min(abs(a - middle), abs(b - middle)), lower, upper))
+    return segments
+
+
 def step_near(power, low_dbm, high_dbm):
     """Largest output change of one code step where the output lies between two levels.
 
@@ -36,21 +57,66 @@ def step_near(power, low_dbm, high_dbm):
     as linear in the code, so the step is the segment's slope in dB per code. Where
     no segment reaches the range, the segment nearest to its middle is taken.
     """
-    codes = sorted(power)
-    if len(codes) < 2:
+    if len(power) < 2:
         raise env.MeasureError("a step needs two codes or more")
-    middle = 0.5 * (low_dbm + high_dbm)
-    segments = []
-    for lower, upper in zip(codes, codes[1:]):
-        a, b = power[lower], power[upper]
-        distance = 0.0 if min(a, b) <= high_dbm and max(a, b) >= low_dbm else min(abs(a - middle), abs(b - middle))
-        segments.append((distance, (b - a) / (upper - lower)))
-    nearest = min(distance for distance, _ in segments)
-    return max(slope for distance, slope in segments if distance == nearest)
+    segments = _segments(power, 0.5 * (low_dbm + high_dbm), low_dbm, high_dbm)
+    nearest = min(distance for distance, _, _ in segments)
+    return max((power[upper] - power[lower]) / (upper - lower)
+               for distance, lower, upper in segments if distance == nearest)
 
 
-def measure(plots, end_s):
-    """Figures from {code: transient plot}, each run at one code for end_s or longer."""
+def law_db(law):
+    """i_trim in dB at every code; it must rise with the code."""
+    law = np.asarray(law, dtype=float)
+    if law.shape != (CODES,) or not np.all(np.isfinite(law)) or np.any(law <= 0):
+        raise env.MeasureError("the DAC law needs 32 positive currents")
+    if np.any(np.diff(law) <= 0):
+        raise env.MeasureError("i_trim does not rise with the code")
+    return 20 * np.log10(law)
+
+
+def interpolate(power, law):
+    """Output in dBm at every code, linear in i_trim in dB between the measured codes."""
+    x = law_db(law)
+    codes = sorted(power)
+    if codes[0] != 0 or codes[-1] != CODES - 1:
+        raise env.MeasureError("the measured codes must include 0 and 31")
+    return np.interp(x, x[codes], [power[code] for code in codes])
+
+
+def middle_code(power, law, target_dbm=TARGET_DBM):
+    """The inner code whose interpolated output lies nearest the target."""
+    predicted = interpolate(power, law)
+    return min(range(1, CODES - 1), key=lambda code: (abs(predicted[code] - target_dbm), code))
+
+
+def step_by_law(power, law, low_dbm, high_dbm):
+    """Largest output change of one code step where the output lies between two levels.
+
+    Between two measured codes the output in dB is taken as linear in i_trim in dB.
+    That slope falls as the cells compress, so every DAC step near the range takes the
+    steepest slope of the segments that reach it, which bounds the step from above.
+    Where no segment reaches the range, the segment nearest to its middle is taken.
+    """
+    x = law_db(law)
+    predicted = interpolate(power, law)
+    segments = _segments(power, 0.5 * (low_dbm + high_dbm), low_dbm, high_dbm)
+    nearest = min(distance for distance, _, _ in segments)
+    chosen = [(lower, upper) for distance, lower, upper in segments if distance == nearest]
+    slope = max((power[upper] - power[lower]) / (x[upper] - x[lower]) for lower, upper in chosen)
+    codes = range(min(lower for lower, _ in chosen), max(upper for _, upper in chosen))
+    reached = [code for code in codes
+               if min(predicted[code], predicted[code + 1]) <= high_dbm
+               and max(predicted[code], predicted[code + 1]) >= low_dbm]
+    return slope * max(x[code + 1] - x[code] for code in (reached or codes))
+
+
+def measure(plots, end_s, law=None):
+    """Figures from {code: transient plot}, each run at one code for end_s or longer.
+
+    With the DAC's law (i_trim at every code) the step near 3 dBm comes from it and the
+    measured codes; without it, from the measured codes alone.
+    """
     if len(plots) < 2:
         raise env.MeasureError("the output against code needs two codes or more")
     power = {code: level_dbm(plot, end_s) for code, plot in plots.items()}
@@ -59,7 +125,12 @@ def measure(plots, end_s):
     figures["pout_fs_dbm"] = power[max(power)]
     ordered = [power[code] for code in sorted(power)]
     figures["monotonic"] = int(all(b > a for a, b in zip(ordered, ordered[1:])))
-    figures["step_3dbm_db"] = step_near(power, 2.0, 4.0)
+    if law is None:
+        figures["step_3dbm_db"] = step_near(power, *STEP_RANGE_DBM)
+    else:
+        figures["step_3dbm_db"] = step_by_law(power, law, *STEP_RANGE_DBM)
+        figures["itrim_code0_ua"] = law[0] * 1e6
+        figures["itrim_fs_ua"] = law[-1] * 1e6
 
     # full scale, settled: the vcb followers' current and the driver base current,
     # averaged over time, since the solver's steps crowd where the carrier is steep
@@ -73,25 +144,91 @@ def measure(plots, end_s):
     return figures
 
 
+# RUNS
+
+def law_control():
+    """Operating point at every code, by a sweep of the bench's code source."""
+    lines = [".control", "set filetype=binary", "save all",
+             f"dc {CODE_SOURCE} 0 {CODES - 1} {1 / LAW_POINTS:g}", "write trim_law.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def cw_control(code, end_s, step_s):
+    saves = SAVES + [f"v({node})" for node in bare.START_NODES]
+    lines = [".control", "set filetype=binary", "save " + " ".join(saves),
+             f"tran {step_s:g} {end_s:g} 0 {step_s:g}", f"write trim_{code}.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def law_from_sweep(plot):
+    """i_trim and i_det at the whole codes of a sweep with LAW_POINTS points a code."""
+    points = (CODES - 1) * LAW_POINTS + 1
+    currents = []
+    for name in bare.PROBES:
+        values = np.real(np.asarray(vector(plot, name)))
+        if values.size != points:
+            raise RawError(f"the law's sweep holds {values.size} points, not {points}")
+        currents.append(values[::LAW_POINTS])
+    return tuple(currents)
+
+
+def run(bench, end_s, step_s):
+    """The DAC's law, then full scale, code 0 and the code nearest 3 dBm on the carrier."""
+    sweeps = [plot for label, plot in bench.whole("trim_law", law_control()) if "dc" in label.lower()]
+    if len(sweeps) != 1:
+        raise RawError(f"the law's raw file holds {len(sweeps)} DC sweeps, not one")
+    trim, det = law_from_sweep(sweeps[0])
+
+    def carrier(code):
+        start = bare.operating_point(sweeps[0], code * LAW_POINTS, bench.left_out)
+        return bench.carrier(f"trim_{code}", trim[code], det[code], start, cw_control(code, end_s, step_s))
+
+    plots = {code: carrier(code) for code in (CODES - 1, 0)}
+    power = {code: level_dbm(plot, end_s) for code, plot in plots.items()}
+    middle = middle_code(power, trim)
+    plots[middle] = carrier(middle)
+    figures = measure(plots, end_s, trim)
+    figures["middle_code"] = middle
+    return figures
+
+
+def read_records(folder, codes, end_s):
+    plots = {}
+    for code in codes:
+        found = [p for name, p in read_raw(os.path.join(folder, f"trim_{code}.raw")) if "transient" in name.lower()]
+        if not found:
+            raise RawError(f"no transient plot for code {code}")
+        plots[code] = found[-1]
+    return measure(plots, end_s)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--codes", required=True, help="codes run, each in trim_CODE.raw")
-    parser.add_argument("--end-ns", type=float, required=True, help="shortest record")
+    commands = parser.add_subparsers(dest="command", required=True)
+    runner = commands.add_parser("run", help="simulate through $SIGNOFF_HEADER and $SIGNOFF_NETLIST")
+    runner.add_argument("deck", help="the transmitter's bench, without .control")
+    runner.add_argument("--end-ns", type=float, required=True, help="carrier time of each code")
+    runner.add_argument("--step-ps", type=float, required=True, help="largest time step")
+    reader = commands.add_parser("read", help="read trim_CODE.raw records that a deck wrote")
+    reader.add_argument("--codes", required=True, help="codes run, each in trim_CODE.raw")
+    reader.add_argument("--end-ns", type=float, required=True, help="shortest record")
     args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+
     def compute():
-        codes = [int(code) for code in args.codes.split(",")]
-        if len(set(codes)) != len(codes):
-            raise ValueError("each code once")
-        plots = {}
-        for code in codes:
-            found = [p for name, p in read_raw(os.path.join(args.dir, f"trim_{code}.raw")) if "transient" in name.lower()]
-            if not found:
-                raise RawError(f"no transient plot for code {code}")
-            plots[code] = found[-1]
-        return measure(plots, args.end_ns * 1e-9)
+        if args.command == "read":
+            codes = [int(code) for code in args.codes.split(",")]
+            if len(set(codes)) != len(codes):
+                raise ValueError("each code once")
+            return read_records(folder, codes, args.end_ns * 1e-9)
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not os.environ.get(key):
+                raise ValueError(f"{key} is not set")
+        bench = bare.Bench(args.deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], folder, os.getcwd())
+        return run(bench, args.end_ns * 1e-9, args.step_ps * 1e-12)
 
     return report("trim", compute)
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -152,3 +152,35 @@ def test_rise_is_read_on_the_long_run_and_not_on_a_weak_lone_bit_still_in_the_ch
     figures = tran.measure(record, DECK, FIRST, BIT, len(BITS), -3.0)
     assert figures["rise_ps"] < 40
     assert figures["lone_on_pct"] == pytest.approx(100 * (0.4 - 0.02) / (0.8 - 0.02), abs=5)
+
+
+def test_static_share_adds_the_left_out_power_and_stress():
+    first = {"v(vcc)": np.array([2.5, 2.5]), "i(vvcc)": np.array([-0.040, -0.041]),
+             "v(vddl)": np.array([1.2, 1.2]), "i(vvddl)": np.array([-0.004, -0.004])}
+    op = {"v(vcc)": np.array([2.5]), "i(vvcc)": np.array([-0.042]), "v(vddl)": np.array([1.2]),
+          "i(vvddl)": np.array([-0.005]), "v(c1)": np.array([1.5]), "v(b1)": np.array([0.8])}
+    deck = "* the DAC's device\nXQ1 c1 b1 0 0 npn13G2 Nx=1\n.end\n"
+    figures = {"pout_on_dbm": 10.0, "pdc_vcc_mw": 102.5, "pdc_vddl_mw": 4.8, "pdc_mw": 107.3,
+               "pae_pct": 0.0, "vce_other_max_v": 1.0}
+    tran.add_static_share(figures, first, op, deck, -3.0)
+    # 5 mW more from vcc and 1.2 mW more from vddl at the operating point
+    assert figures["pdc_vcc_mw"] == pytest.approx(107.5)
+    assert figures["pdc_vddl_mw"] == pytest.approx(6.0)
+    assert figures["pdc_mw"] == pytest.approx(113.5)
+    assert figures["pae_pct"] == pytest.approx(100 * (10 - 10 ** -0.3) / 113.5)
+    assert figures["vce_other_max_v"] == pytest.approx(1.5)
+    assert figures["vcb_other_max_v"] == pytest.approx(0.7)
+    # a larger figure of the run itself stays
+    figures["vce_other_max_v"] = 2.0
+    tran.add_static_share(figures, first, op, deck, -3.0)
+    assert figures["vce_other_max_v"] == pytest.approx(2.0)
+
+
+def test_static_share_without_a_supply_current_fails():
+    first = {"v(vcc)": np.array([2.5]), "i(vvcc)": np.array([-0.04]), "v(vddl)": np.array([1.2]),
+             "i(vvddl)": np.array([-0.004])}
+    op = {"v(vcc)": np.array([2.5]), "v(vddl)": np.array([1.2]), "i(vvddl)": np.array([-0.005]),
+          "v(c1)": np.array([1.5]), "v(b1)": np.array([0.8])}
+    figures = {"pout_on_dbm": 10.0, "pdc_vcc_mw": 100.0, "pdc_vddl_mw": 4.8, "pdc_mw": 104.8}
+    with pytest.raises(ValueError):
+        tran.add_static_share(figures, first, op, "XQ1 c1 b1 0 0 npn13G2 Nx=1\n", -3.0)

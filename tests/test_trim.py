@@ -115,3 +115,100 @@ def test_currents_are_averaged_over_time_not_over_samples():
     assert np.mean(base) < -0.5e-3
     assert figures["driver_ib_ua"] == pytest.approx(20.0, abs=2.0)
     assert figures["vcb_follower_ma"] == pytest.approx(2.0)
+
+
+# STEP FROM THE DAC LAW
+
+def law(steps_db):
+    """i_trim at 32 codes from 31 steps in dB, 250 uA at code 0."""
+    return 250e-6 * 10 ** (np.concatenate([[0.0], np.cumsum(steps_db)]) / 20)
+
+
+def uniform(big_at=None, big_db=0.6):
+    steps = np.full(31, 0.3)
+    if big_at is not None:
+        steps[big_at] = big_db
+    return steps
+
+
+def test_law_step_takes_the_steeper_segment_and_the_largest_dac_step_in_range():
+    power = {0: 0.0, 16: 3.0, 31: 6.0}
+    # x rises 4.8 dB to code 16 with the big step below it and 4.5 dB after: slopes
+    # 0.588 and 0.667; the big step (codes 2 to 3) lies under 2 dBm
+    assert trim.step_by_law(power, law(uniform(big_at=2)), 2.0, 4.0) == pytest.approx(0.667 * 0.3, abs=0.003)
+    # the big step at codes 20 to 21 (3.75 to 4.13 dBm): both slopes 3 / 4.8
+    assert trim.step_by_law(power, law(uniform(big_at=20)), 2.0, 4.0) == pytest.approx(3 / 4.8 * 0.6, abs=0.003)
+
+
+def test_law_step_steeper_segment_in_either_place():
+    steps = uniform()
+    below = {0: 0.0, 16: 3.0, 31: 4.0}
+    above = {0: 2.0, 16: 3.0, 31: 6.0}
+    # 16 codes of 0.3 dB below code 16 and 15 above
+    assert trim.step_by_law(below, law(steps), 2.0, 4.0) == pytest.approx(3.0 / 4.8 * 0.3, abs=0.003)
+    assert trim.step_by_law(above, law(steps), 2.0, 4.0) == pytest.approx(3.0 / 4.5 * 0.3, abs=0.003)
+
+
+def test_law_step_far_from_range_takes_the_nearest_segment():
+    power = {0: 5.0, 10: 7.0, 31: 9.0}
+    # 0 to 10 is nearest: 2 dB over 3 dB of i_trim
+    assert trim.step_by_law(power, law(uniform()), 2.0, 4.0) == pytest.approx(2.0 / 3.0 * 0.3, abs=0.003)
+
+
+def test_middle_code_is_nearest_three_dbm():
+    assert trim.middle_code({0: 0.0, 31: 9.3}, law(uniform())) == 10
+    assert trim.middle_code({0: -3.0, 31: 6.3}, law(uniform())) == 20
+    # never an end code
+    assert trim.middle_code({0: 4.0, 31: 12.0}, law(uniform())) == 1
+    assert trim.middle_code({0: -9.0, 31: 1.0}, law(uniform())) == 30
+
+
+def test_measure_with_law_reports_law_step_and_currents():
+    data = record(POWER)
+    plots = {code: data[code] for code in (31, 8, 0)}
+    figures = trim.measure(plots, END, law(uniform()))
+    # 0 to 8: 4 dB over 2.4 dB of i_trim; 8 to 31: 6 dB over 6.9 dB
+    assert figures["step_3dbm_db"] == pytest.approx(4.0 / 2.4 * 0.3, abs=0.005)
+    assert figures["itrim_code0_ua"] == pytest.approx(250.0)
+    assert figures["itrim_fs_ua"] == pytest.approx(250.0 * 10 ** (9.3 / 20), rel=1e-6)
+
+
+def test_law_that_falls_or_is_short_fails():
+    power = {0: 0.0, 16: 3.0, 31: 6.0}
+    falling = law(uniform())
+    falling[5] = falling[4] * 0.99
+    with pytest.raises(ValueError):
+        trim.step_by_law(power, falling, 2.0, 4.0)
+    with pytest.raises(ValueError):
+        trim.step_by_law(power, law(uniform())[:31], 2.0, 4.0)
+    with pytest.raises(ValueError):
+        trim.middle_code({4: 0.0, 31: 6.0}, law(uniform()))
+    broken = law(uniform())
+    broken[7] = np.nan
+    with pytest.raises(ValueError):
+        trim.interpolate(power, broken)
+
+
+def test_law_control_sweeps_every_code():
+    lines = trim.law_control().splitlines()
+    assert "dc vcode 0 31 0.1" in lines
+    assert "write trim_law.raw" in lines
+
+
+def test_law_is_read_at_whole_codes():
+    level = np.linspace(0, 31, 311)
+    plot = {"i(v.xdut.vdac_trim)": 1e-6 * (100 + 10 * level), "i(v.xdut.vdac_det)": -40e-6 - 1e-7 * level}
+    trim_a, det_a = trim.law_from_sweep(plot)
+    assert trim_a.size == 32 and det_a.size == 32
+    assert trim_a[0] == pytest.approx(100e-6) and trim_a[31] == pytest.approx(410e-6)
+    assert trim_a[7] == pytest.approx(170e-6)
+    assert det_a[31] == pytest.approx(-43.1e-6)
+
+
+def test_law_sweep_of_another_length_or_without_a_probe_fails():
+    level = np.linspace(0, 31, 312)
+    plot = {"i(v.xdut.vdac_trim)": 1e-6 * (100 + level), "i(v.xdut.vdac_det)": -40e-6 + 0 * level}
+    with pytest.raises(ValueError):
+        trim.law_from_sweep(plot)
+    with pytest.raises(ValueError):
+        trim.law_from_sweep({"i(v.xdut.vdac_trim)": np.linspace(1e-4, 4e-4, 311)})

@@ -1,0 +1,74 @@
+import numpy as np
+import pytest
+
+from legook import bare
+
+# NETLISTS
+
+TX = """.subckt legook_tx rf_in rf_out data code4 code3 code2 code1 code0 clk thp thn cmp_out vcc vddl gnd
+Xbias i_trim vb_pa vb_drv vcc_drv vcb vcc_pa vcc gnd legook_bias
+Xdac code4 code3 code2 code1 code0 i_trim i_det vddl vcc gnd legook_dac
+Xdetector rf_out det rep i_det vcc gnd legook_detector
+Xcomparator rep det thp thn clk cmp_out vddl gnd legook_comparator
+.ends legook_tx
+"""
+
+
+def test_probed_netlist_puts_a_source_in_each_dac_output():
+    lines = bare.probed_netlist(TX).splitlines()
+    assert "Xdac code4 code3 code2 code1 code0 i_trim_dac i_det_dac vddl vcc gnd legook_dac" in lines
+    assert "Vdac_trim i_trim_dac i_trim 0" in lines
+    assert "Vdac_det i_det_dac i_det 0" in lines
+    assert any(line.startswith("Xcomparator") for line in lines)
+
+
+def test_bare_netlist_drops_dac_and_comparator():
+    text = bare.bare_netlist(TX, 2.6e-4, -4.15e-5)
+    assert "legook_dac" not in text and "legook_comparator" not in text
+    lines = text.splitlines()
+    assert "Idac_trim vcc i_trim dc 2.600000000e-04" in lines
+    assert "Idac_det gnd i_det dc -4.150000000e-05" in lines
+    assert "Xbias i_trim vb_pa vb_drv vcc_drv vcb vcc_pa vcc gnd legook_bias" in lines
+
+
+def test_netlist_without_one_dac_fails():
+    with pytest.raises(ValueError):
+        bare.bare_netlist(TX.replace("legook_dac", "legook_dac_old"), 1e-4, 0)
+    doubled = TX.replace("Xdetector", "Xdac2 code4 code3 code2 code1 code0 a b vddl vcc gnd legook_dac\nXdetector")
+    with pytest.raises(ValueError):
+        bare.probed_netlist(doubled)
+    with pytest.raises(ValueError):
+        bare.probed_netlist(TX.replace("i_det vddl vcc gnd legook_dac", "i_det vddl vcc legook_dac"))
+
+
+def test_operating_point_keeps_the_transmitter_without_its_left_out_blocks():
+    level = np.linspace(0, 31, 311)
+    plot = {
+        "v-sweep": level,
+        "v(xdut.vb_pa)": 0.7 + 0.01 * level,
+        "v(xdut.xdac.nn)": 0.5 + 0 * level,
+        "v(xdut.xcomparator.latch_p)": 1.0 + 0 * level,
+        "v(xdut.i_trim_dac)": 1.3 + 0 * level,
+        "v(rf_out)": 0 * level,
+        "i(v.xdut.vdac_trim)": 1e-4 + 0 * level,
+        "xdut.xcore.xcell1_vlo": 0.74 + 0 * level,
+    }
+    start = bare.operating_point(plot, 50, bare.left_out_paths(TX))
+    assert start == pytest.approx({"xdut.vb_pa": 0.75, "xdut.xcore.xcell1_vlo": 0.74})
+
+
+def test_left_out_paths_name_the_dac_and_comparator():
+    assert bare.left_out_paths(TX) == ("xdut.xdac.", "xdut.xcomparator.")
+
+
+def test_a_run_that_starts_elsewhere_fails():
+    start = {node: 0.9 for node in bare.START_NODES}
+    plot = {f"v({node})": np.array([0.9, 0.8]) for node in bare.START_NODES}
+    bare.check_start(plot, start, "trim_31")
+    plot["v(xdut.vb_pa)"] = np.array([0.89, 0.9])
+    with pytest.raises(ValueError):
+        bare.check_start(plot, start, "trim_31")
+    del plot["v(xdut.vcb)"]
+    plot["v(xdut.vb_pa)"] = np.array([0.9, 0.9])
+    with pytest.raises(ValueError):
+        bare.check_start(plot, start, "trim_31")

@@ -63,5 +63,48 @@ deck of the CI run of commit 9b1bb42 at tt, code 31 alone, run outside CI with
 under load, against about 12; why was not looked into), and it read 8.96 dBm
 against 9.15. Not kept.
 
-The trim bench keeps 24 ns a code, so CI stays above its aims: 334 CPU minutes
-for commit 9b1bb42, 185 of them in `trim`.
+## Attempt: trapezoidal integration
+
+Trapezoidal integration with a 1 ps ceiling takes about half the points of gear
+at 0.4 ps, but each point needs more Newton iterations, so a 48 ns record at tt
+ran only a quarter faster (1143 against 1470 s for code 0, on a loaded
+machine). It also reads low at ss_hot. Full scale at ss_hot, 6 ns from the
+operating point, whole transmitter:
+
+| Method, step ceiling | Points | Output at 6 ns, dBm |
+|---|---|---|
+| gear, 0.2 ps | 30008 | 7.217 |
+| gear, 0.4 ps | 15010 | 7.033 |
+| trapezoidal, 0.4 ps | 15009 | 7.217 |
+| trapezoidal, 0.5 ps | 12009 | 7.188 |
+| trapezoidal, 0.6 ps | 10009 | 7.150 |
+| trapezoidal, 0.7 ps | 8584 | 7.106 |
+| trapezoidal, 1 ps | 6559 | 6.963 |
+
+Gear at 0.2 ps and trapezoidal at 0.4 ps agree within 0.001 dB, so we take
+them as the converged answer. Gear at 0.4 ps, the step of every carrier bench
+so far, reads 0.18 dB low there, and at tt about 0.07 dB low (4 ns into the
+full-scale record, trapezoidal at 0.4 ps). Not kept as a way to save time.
+The trim bench now integrates by the trapezoidal rule at 0.4 ps for its
+accuracy, at about the cost of gear at the same ceiling.
+
+## Kept: carrier runs without the DAC and the comparator
+
+At 60 GHz the cost of a time point is set by the device count, not by the
+lines. The DAC (69 HBTs and 89 MOS) and the comparator (61 MOS) are static in
+a continuous-wave run, yet they took two thirds of its time. With the DAC's two
+output currents taken from an operating point of the whole transmitter and
+fed by ideal sources, and the comparator left out, code 0 at tt over 6 ns took
+57 s against 161 s, and its output differed by 0.015 dB at most from 1 to
+6 ns (`vb_pa` within 0.04 mV).
+
+The `trim` bench now runs the DAC's law first, a DC sweep of the whole
+transmitter through all 32 codes (about 20 s). Each bit moves linearly between
+whole codes, so the sweep passes from code to code without Newton failing,
+which 32 separate operating points did at about 6 s each. Then full scale runs
+24 ns, as before, since at ff_cold it still fell by 0.07 dB from 16 to 24 ns.
+So does code 0, and then the code whose output, interpolated in i_trim in dB
+between those two, lies nearest 3 dBm. The step near 3 dBm is the DAC's largest step there
+in dB times the steeper of the measured slopes of output against i_trim, which
+bounds it from above as long as the slope falls with the code, as compression
+makes it.
