@@ -263,11 +263,13 @@ circuit's own runs are listed with it (F1 to F10).
    * - T5
      - A 32-code carrier sweep at every corner costs about 50 CPU minutes.
      - Moderate (CI time)
-     - ``trim`` runs four codes, each from its own operating point for 24 ns,
-       because the carrier's start moves the cells' current loop and heats
-       the HBTs (thermal time constant about 5 ns). The DAC's steps are
-       nearly equal in dB, so the slope between measured codes gives the step
-       near 3 dBm, and its monotonicity comes from its DC bench under
-       mismatch. ``make trim-sweep`` runs all 32 codes outside CI, about six
-       CPU hours a corner; not run yet.
+     - ``trim`` sweeps the DAC's law by DC through all 32 codes and runs
+       three codes on the carrier (full scale, code 0 and the code nearest
+       3 dBm), each from its own operating point for 24 ns, because the
+       carrier's start moves the cells' current loop and heats the HBTs
+       (thermal time constant about 5 ns). The step near 3 dBm is the DAC's
+       largest step there times the steeper measured slope of output
+       against i_trim. The DAC's monotonicity comes from its DC bench under
+       mismatch. ``make trim-sweep`` runs all 32 codes outside CI; not run
+       yet.
      - ``dac_mismatch`` (row ``dac_monotonic_mismatch``), ``trim``.

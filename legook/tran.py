@@ -225,7 +225,7 @@ def run(bench, end_s, step_s, first_bit_s, bit_s, count, pin_dbm):
     if len(points) != 1:
         raise RawError(f"tran_op.raw holds {len(points)} operating points, not one")
     op = points[0]
-    trim_a, det_a = (float(np.real(vector(op, name))[0]) for name in bare.PROBES)
+    trim_a, det_a = bench.currents(op)
     start = bare.operating_point(op, 0, bench.left_out)
     plot = bench.carrier("tran", trim_a, det_a, start, tran_control(end_s, step_s))
     figures = measure(plot, bench.devices(bare.bare_netlist(bench.body, trim_a, det_a)), first_bit_s, bit_s,

@@ -160,11 +160,11 @@ def cw_control(code, end_s, step_s):
     return "\n".join(lines) + "\n"
 
 
-def law_from_sweep(plot):
+def law_from_sweep(plot, probes=("i(v.xdut.vdac_trim)", "i(v.xdut.vdac_det)")):
     """i_trim and i_det at the whole codes of a sweep with LAW_POINTS points a code."""
     points = (CODES - 1) * LAW_POINTS + 1
     currents = []
-    for name in bare.PROBES:
+    for name in probes:
         values = np.real(np.asarray(vector(plot, name)))
         if values.size != points:
             raise RawError(f"the law's sweep holds {values.size} points, not {points}")
@@ -177,7 +177,7 @@ def run(bench, end_s, step_s):
     sweeps = [plot for label, plot in bench.whole("trim_law", law_control()) if "dc" in label.lower()]
     if len(sweeps) != 1:
         raise RawError(f"the law's raw file holds {len(sweeps)} DC sweeps, not one")
-    trim, det = law_from_sweep(sweeps[0])
+    trim, det = law_from_sweep(sweeps[0], bench.probes)
 
     def carrier(code):
         start = bare.operating_point(sweeps[0], code * LAW_POINTS, bench.left_out)

@@ -5,7 +5,8 @@ from legook import bare
 
 # NETLISTS
 
-TX = """.subckt legook_tx rf_in rf_out data code4 code3 code2 code1 code0 clk thp thn cmp_out vcc vddl gnd
+TX = """Xdut rf_in rf_out data code4 code3 code2 code1 code0 clk thp thn cmp_out vcc vddl 0 legook_tx
+.subckt legook_tx rf_in rf_out data code4 code3 code2 code1 code0 clk thp thn cmp_out vcc vddl gnd
 Xbias i_trim vb_pa vb_drv vcc_drv vcb vcc_pa vcc gnd legook_bias
 Xdac code4 code3 code2 code1 code0 i_trim i_det vddl vcc gnd legook_dac
 Xdetector rf_out det rep i_det vcc gnd legook_detector
@@ -54,11 +55,31 @@ def test_operating_point_keeps_the_transmitter_without_its_left_out_blocks():
         "xdut.xcore.xcell1_vlo": 0.74 + 0 * level,
     }
     start = bare.operating_point(plot, 50, bare.left_out_paths(TX))
-    assert start == pytest.approx({"xdut.vb_pa": 0.75, "xdut.xcore.xcell1_vlo": 0.74})
+    assert start == pytest.approx({"xdut.vb_pa": 0.75, "xdut.xcore.xcell1_vlo": 0.74, "rf_out": 0.0})
 
 
 def test_left_out_paths_name_the_dac_and_comparator():
     assert bare.left_out_paths(TX) == ("xdut.xdac.", "xdut.xcomparator.")
+    assert bare.probes(TX) == ("i(v.xdut.vdac_trim)", "i(v.xdut.vdac_det)")
+
+
+DETECTOR = """Xdut rf_out det rep i_det vcc 0 legook_detector
+Xdac code4 code3 code2 code1 code0 i_trim i_det vddl vcc 0 legook_dac
+Xmtrim i_trim i_trim 0 0 sg13_hv_nmos w=80u l=2u ng=8 m=1
+"""
+
+
+def test_a_dac_at_the_top_level_without_a_comparator():
+    assert bare.left_out_paths(DETECTOR) == ("xdac.",)
+    assert bare.probes(DETECTOR) == ("i(vdac_trim)", "i(vdac_det)")
+    lines = bare.bare_netlist(DETECTOR, 7e-4, -4e-5).splitlines()
+    assert lines[:3] == ["Xdut rf_out det rep i_det vcc 0 legook_detector", "Idac_trim vcc i_trim dc 7.000000000e-04",
+                         "Idac_det 0 i_det dc -4.000000000e-05"]
+
+
+def test_a_subcircuit_placed_twice_around_the_dac_fails():
+    with pytest.raises(ValueError):
+        bare.scope(TX + "Xdut2 a b c d e f g h i j k l m n o legook_tx\n")
 
 
 def test_a_run_that_starts_elsewhere_fails():
