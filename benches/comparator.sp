@@ -4,7 +4,7 @@ Legook comparator trip point on the real detector, 60 GHz carrier, SAR-style pow
 
 Xdet rf_out det rep i_det vcc 0 legook_detector
 Xdac code4 code3 code2 code1 code0 i_trim i_det vddl vcc 0 legook_dac
-Xdut rep det thp thn clk out vddl 0 legook_comparator
+Xdut rep det thp thn clk out vcc vddl 0 legook_comparator
 
 * SUPPLIES
 Vvcc vcc 0 {vdd}

@@ -1,6 +1,6 @@
 Legook comparator offset, decision time and lv stress over the threshold common-mode range
 
-Xdut rep det thp thn clk out vddl 0 legook_comparator
+Xdut rep det thp thn clk out vcc vddl 0 legook_comparator
 
 * Vzero gives the stress lists a ground node to read.
 Vzero zero 0 0
@@ -65,46 +65,27 @@ Vprobe probe 0 pwl(0 0 80.1n 0 80.2n 1m 90.1n 1m 90.2n -1m)
 
 .control
 * LV DEVICES OF THE COMPARATOR, drain, gate, source and bulk of each
-set drains = ( xdut.top_p xdut.top_p xdut.top_n xdut.top_n xdut.top_p xdut.top_p xdut.top_n xdut.top_n )
-set drains = ( $drains xdut.gate_p xdut.gate_p xdut.gate_n xdut.gate_n xdut.pre_p xdut.pre_p xdut.pre_n xdut.pre_n )
-set drains = ( $drains xdut.drain_p xdut.drain_n xdut.latch_p xdut.latch_n xdut.latch_p xdut.latch_n xdut.tail xdut.latch_p )
-set drains = ( $drains xdut.latch_n xdut.clear xdut.clear xdut.set xdut.set xdut.hold_b xdut.hold xdut.hold )
-set drains = ( $drains xdut.hold xdut.hold_b xdut.hold_b out out xdut.rail xdut.bleed xdut.reset )
-set drains = ( $drains xdut.reset xdut.reset_b xdut.reset_b xdut.compare_b xdut.compare_b xdut.compare xdut.compare xdut.sample )
-set drains = ( $drains xdut.sample xdut.sample_b xdut.sample_b xdut.delay1 xdut.delay1 xdut.delay2 xdut.delay2 xdut.fire_b )
-set drains = ( $drains xdut.fire_b xdut.fire_b xdut.fire_mid xdut.fire xdut.fire )
-set gates = ( xdut.sample xdut.sample_b xdut.sample xdut.sample_b xdut.compare xdut.compare_b xdut.compare xdut.compare_b )
-set gates = ( $gates xdut.reset xdut.reset_b xdut.reset xdut.reset_b xdut.gate_p xdut.gate_p xdut.gate_n xdut.gate_n )
-set gates = ( $gates xdut.pre_n xdut.pre_p xdut.latch_n xdut.latch_p xdut.latch_n xdut.latch_p xdut.fire xdut.fire )
-set gates = ( $gates xdut.fire xdut.latch_p xdut.latch_p xdut.latch_n xdut.latch_n xdut.set xdut.clear xdut.hold_b )
-set gates = ( $gates xdut.hold_b xdut.hold xdut.hold xdut.hold_b xdut.hold_b xdut.rail xdut.bleed xdut.clk_in )
-set gates = ( $gates xdut.clk_in xdut.reset xdut.reset xdut.reset_b xdut.reset_b xdut.compare_b xdut.compare_b xdut.compare )
-set gates = ( $gates xdut.compare xdut.sample xdut.sample xdut.compare xdut.compare xdut.delay1 xdut.delay1 xdut.delay2 )
-set gates = ( $gates xdut.compare xdut.delay2 xdut.compare xdut.fire_b xdut.fire_b )
-set sources = ( thp thp thn thn rep rep det det )
-set sources = ( $sources xdut.thn_reset xdut.thn_reset xdut.thn_reset xdut.thn_reset xdut.source xdut.source xdut.source xdut.source )
-set sources = ( $sources xdut.tail xdut.tail xdut.drain_p xdut.drain_n xdut.rail xdut.rail zero xdut.rail )
-set sources = ( $sources xdut.rail xdut.rail zero xdut.rail zero zero zero xdut.rail )
-set sources = ( $sources zero xdut.rail zero xdut.rail zero xdut.bleed zero xdut.rail )
-set sources = ( $sources zero xdut.rail zero xdut.rail zero xdut.rail zero xdut.rail )
-set sources = ( $sources zero xdut.rail zero xdut.rail zero xdut.rail zero xdut.rail )
-set sources = ( $sources xdut.rail xdut.fire_mid zero xdut.rail zero )
-set bulks = ( zero xdut.rail zero xdut.rail zero xdut.rail zero xdut.rail )
-set bulks = ( $bulks zero xdut.rail zero xdut.rail zero zero zero zero )
-set bulks = ( $bulks zero zero zero zero xdut.rail xdut.rail zero xdut.rail )
-set bulks = ( $bulks xdut.rail xdut.rail zero xdut.rail zero zero zero xdut.rail )
-set bulks = ( $bulks zero xdut.rail zero xdut.rail zero zero zero xdut.rail )
-set bulks = ( $bulks zero xdut.rail zero xdut.rail zero xdut.rail zero xdut.rail )
-set bulks = ( $bulks zero xdut.rail zero xdut.rail zero xdut.rail zero xdut.rail )
-set bulks = ( $bulks xdut.rail zero zero xdut.rail zero )
+set drains = ( xdut.second_p xdut.second_n xdut.tail xdut.drain_p xdut.drain_n xdut.latch_p xdut.latch_n xdut.latch_p )
+set drains = ( $drains xdut.latch_n xdut.latch_p xdut.latch_n xdut.drain_p xdut.drain_n xdut.set xdut.set xdut.clear )
+set drains = ( $drains xdut.clear xdut.hold_b xdut.hold xdut.hold xdut.hold xdut.hold_b xdut.hold_b out )
+set drains = ( $drains out xdut.fire_b xdut.fire_b xdut.fire xdut.fire xdut.rail xdut.bleed )
+set gates = ( xdut.second_p xdut.second_n xdut.fire xdut.second_n xdut.second_p xdut.latch_n xdut.latch_p xdut.latch_n )
+set gates = ( $gates xdut.latch_p xdut.fire xdut.fire xdut.fire xdut.fire xdut.latch_p xdut.latch_p xdut.latch_n )
+set gates = ( $gates xdut.latch_n xdut.set xdut.clear xdut.hold_b xdut.hold_b xdut.hold xdut.hold xdut.hold_b )
+set gates = ( $gates xdut.hold_b xdut.clk_in xdut.clk_in xdut.fire_b xdut.fire_b xdut.rail xdut.bleed )
+set sources = ( xdut.second_n xdut.second_p zero xdut.tail xdut.tail xdut.drain_p xdut.drain_n xdut.rail )
+set sources = ( $sources xdut.rail xdut.rail xdut.rail xdut.rail xdut.rail xdut.rail zero xdut.rail )
+set sources = ( $sources zero zero zero xdut.rail zero xdut.rail zero xdut.rail )
+set sources = ( $sources zero xdut.rail zero xdut.rail zero xdut.bleed zero )
+set bulks = ( zero zero zero zero zero zero zero xdut.rail )
+set bulks = ( $bulks xdut.rail xdut.rail xdut.rail xdut.rail xdut.rail xdut.rail zero xdut.rail )
+set bulks = ( $bulks zero zero zero xdut.rail zero xdut.rail zero xdut.rail )
+set bulks = ( $bulks zero xdut.rail zero xdut.rail zero zero zero )
 
-* NODES OF THE STRESS LISTS
-save v(zero) v(clk) v(det) v(out) v(rep) v(thn) v(thp) v(xdut.bleed) v(xdut.clear) v(xdut.clk_in)
-save v(xdut.compare) v(xdut.compare_b) v(xdut.delay1) v(xdut.delay2) v(xdut.drain_n) v(xdut.drain_p)
-save v(xdut.fire) v(xdut.fire_b) v(xdut.fire_mid) v(xdut.gate_n) v(xdut.gate_p) v(xdut.hold)
-save v(xdut.hold_b) v(xdut.latch_n) v(xdut.latch_p) v(xdut.pre_n) v(xdut.pre_p) v(xdut.rail)
-save v(xdut.reset) v(xdut.reset_b) v(xdut.sample) v(xdut.sample_b) v(xdut.set) v(xdut.source)
-save v(xdut.tail) v(xdut.thn_reset) v(xdut.top_n) v(xdut.top_p)
+* NODES OF THE STRESS LISTS AND THE SEARCH
+save v(clk) v(out) v(search) v(vddl) v(xdut.bleed) v(xdut.clear) v(xdut.clk_in) v(xdut.drain_n) v(xdut.drain_p) v(xdut.fire)
+save v(xdut.fire_b) v(xdut.hold) v(xdut.hold_b) v(xdut.latch_n) v(xdut.latch_p) v(xdut.rail) v(xdut.second_n) v(xdut.second_p) v(xdut.set) v(xdut.tail)
+save v(zero)
 
 set lv_max = 0
 set probes = 0
@@ -131,7 +112,7 @@ meas tran out_above find v(out) at=94.8n
 meas tran out_below find v(out) at=99.8n
 let probe_errors = probe_errors + (out_above gt half) + (out_below lt half)
 let device = 1
-repeat 61
+repeat 31
   let d = v($drains[$&device])
   let g = v($gates[$&device])
   let s = v($sources[$&device])
@@ -177,7 +158,7 @@ meas tran out_above find v(out) at=94.8n
 meas tran out_below find v(out) at=99.8n
 let probe_errors = probe_errors + (out_above gt half) + (out_below lt half)
 let device = 1
-repeat 61
+repeat 31
   let d = v($drains[$&device])
   let g = v($gates[$&device])
   let s = v($sources[$&device])
@@ -223,7 +204,7 @@ meas tran out_above find v(out) at=94.8n
 meas tran out_below find v(out) at=99.8n
 let probe_errors = probe_errors + (out_above gt half) + (out_below lt half)
 let device = 1
-repeat 61
+repeat 31
   let d = v($drains[$&device])
   let g = v($gates[$&device])
   let s = v($sources[$&device])

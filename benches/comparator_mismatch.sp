@@ -1,6 +1,6 @@
 Legook comparator offset at the middle of the threshold range, one mismatch sample
 
-Xdut rep det thp thn clk out vddl 0 legook_comparator
+Xdut rep det thp thn clk out vcc vddl 0 legook_comparator
 
 * SUPPLIES
 Vvcc vcc 0 {vdd}

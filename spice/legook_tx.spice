@@ -27,7 +27,7 @@ Xdac code4 code3 code2 code1 code0 i_trim i_det vddl vcc gnd legook_dac
 
 * DETECTOR AND COMPARATOR
 Xdetector rf_out det rep i_det vcc gnd legook_detector
-Xcomparator rep det thp thn clk cmp_out vddl gnd legook_comparator
+Xcomparator rep det thp thn clk cmp_out vcc vddl gnd legook_comparator
 
 * SUPPLY DECOUPLING
 Xdecvcc1 vcc gnd cap_cmim w=60e-6 l=60e-6 m=1
