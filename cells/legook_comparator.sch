@@ -19,7 +19,7 @@ C {lab_pin.sym} -380 30 0 1 {name=l1 lab=bias}
 C {lab_pin.sym} -420 0 0 0 {name=l2 lab=bias}
 C {lab_pin.sym} -380 -30 0 1 {name=l3 lab=vcc}
 C {lab_pin.sym} -380 0 0 1 {name=l4 lab=vcc}
-T {mirror diode, 20 uA} -340 -10 0 0 0.2 0.2 {}
+T {mirror diode, 16 to 19 uA} -340 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 100 0 0 0 {name=RB w=0.5e-6 l=144e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 -30 0 1 {name=l5 lab=bias}
 C {lab_pin.sym} 100 30 0 1 {name=l6 lab=gnd}
@@ -31,7 +31,7 @@ C {lab_pin.sym} -380 510 0 1 {name=l7 lab=tail_detector}
 C {lab_pin.sym} -420 480 0 0 {name=l8 lab=bias}
 C {lab_pin.sym} -380 450 0 1 {name=l9 lab=vcc}
 C {lab_pin.sym} -380 480 0 1 {name=l10 lab=vcc}
-T {80 uA, long for output resistance} -340 470 0 0 0.2 0.2 {}
+T {65 to 78 uA, long for output resistance} -340 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 480 0 0 {name=MTT w=40u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 510 0 1 {name=l11 lab=tail_threshold}
 C {lab_pin.sym} 80 480 0 0 {name=l12 lab=bias}
@@ -85,30 +85,30 @@ C {lab_pin.sym} -380 1410 0 1 {name=l43 lab=tail_second}
 C {lab_pin.sym} -420 1380 0 0 {name=l44 lab=bias}
 C {lab_pin.sym} -380 1350 0 1 {name=l45 lab=vcc}
 C {lab_pin.sym} -380 1380 0 1 {name=l46 lab=vcc}
-T {40 uA} -340 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 100 1380 0 0 {name=MSP w=40u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {half of MTD} -340 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1380 0 0 {name=MSP w=60u l=0.5u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1410 0 1 {name=l47 lab=second_n}
 C {lab_pin.sym} 80 1380 0 0 {name=l48 lab=first_p}
 C {lab_pin.sym} 120 1350 0 1 {name=l49 lab=tail_second}
 C {lab_pin.sym} 120 1380 0 1 {name=l50 lab=tail_second}
-T {wide and short: gain 15, little load on first_p} 160 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 1380 0 0 {name=MSN w=40u l=0.5u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {wide and short: gain 10 or more at every corner, 30 um2 for 0.8 mV sigma} 160 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 1380 0 0 {name=MSN w=60u l=0.5u ng=6 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 1410 0 1 {name=l51 lab=second_p}
 C {lab_pin.sym} 580 1380 0 0 {name=l52 lab=first_n}
 C {lab_pin.sym} 620 1350 0 1 {name=l53 lab=tail_second}
 C {lab_pin.sym} 620 1380 0 1 {name=l54 lab=tail_second}
-C {sg13g2_pr/rppd.sym} 1100 1380 0 0 {name=RSP w=1e-6 l=160e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1100 1380 0 0 {name=RSP w=1e-6 l=190e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 1350 0 1 {name=l55 lab=second_p}
 C {lab_pin.sym} 1100 1410 0 1 {name=l56 lab=gnd}
-T {42 kOhm: 0.65 V or more for the latch pair} 1160 1370 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -400 1530 0 0 {name=RSN w=1e-6 l=160e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {50 kOhm: 0.8 V or more for the latch pair} 1160 1370 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -400 1530 0 0 {name=RSN w=1e-6 l=190e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -400 1500 0 1 {name=l57 lab=second_n}
 C {lab_pin.sym} -400 1560 0 1 {name=l58 lab=gnd}
-C {sg13g2_pr/cap_cmim.sym} 100 1530 0 0 {name=CNP model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 100 1530 0 0 {name=CNP model=cap_cmim w=3.8e-6 l=3.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 100 1500 0 1 {name=l59 lab=first_p}
 C {lab_pin.sym} 100 1560 0 1 {name=l60 lab=second_p}
 T {cancels the Miller charge of MSP's gate-drain capacitance} 160 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 600 1530 0 0 {name=CNN model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 1530 0 0 {name=CNN model=cap_cmim w=3.8e-6 l=3.8e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 1500 0 1 {name=l61 lab=first_n}
 C {lab_pin.sym} 600 1560 0 1 {name=l62 lab=second_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1530 0 0 {name=MCP w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -116,7 +116,7 @@ C {lab_pin.sym} 1120 1500 0 1 {name=l63 lab=second_p}
 C {lab_pin.sym} 1080 1530 0 0 {name=l64 lab=second_p}
 C {lab_pin.sym} 1120 1560 0 1 {name=l65 lab=second_n}
 C {lab_pin.sym} 1120 1530 0 1 {name=l66 lab=gnd}
-T {clamp: the latch gates stay under 1 V} 1160 1520 0 0 0.2 0.2 {}
+T {clamp: the latch gates stay under 1.25 V} 1160 1520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 1680 0 0 {name=MCN w=1u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 1650 0 1 {name=l67 lab=second_n}
 C {lab_pin.sym} -420 1680 0 0 {name=l68 lab=second_n}
@@ -290,7 +290,7 @@ C {lab_pin.sym} 120 4410 0 1 {name=l185 lab=rail}
 C {lab_pin.sym} 80 4440 0 0 {name=l186 lab=rail}
 C {lab_pin.sym} 120 4470 0 1 {name=l187 lab=bleed}
 C {lab_pin.sym} 120 4440 0 1 {name=l188 lab=gnd}
-T {diode bleed: about 90 uA at 1.32 V and fast-cold, a few uA at 1.08 V} 160 4430 0 0 0.2 0.2 {}
+T {diode bleed: about 100 uA at 1.32 V and fast-cold, a few uA at 1.08 V} 160 4430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 4440 0 0 {name=MR2 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 4410 0 1 {name=l189 lab=bleed}
 C {lab_pin.sym} 580 4440 0 0 {name=l190 lab=bleed}
