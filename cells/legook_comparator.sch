@@ -25,7 +25,7 @@ C {lab_pin.sym} 100 -30 0 1 {name=l5 lab=bias}
 C {lab_pin.sym} 100 30 0 1 {name=l6 lab=gnd}
 T {75 kOhm: the tails follow the load resistors over temperature} 160 -10 0 0 0.2 0.2 {}
 T {PREAMPLIFIER, FIRST STAGE} -400 350 0 0 0.3 0.3 {}
-T {first_p - first_n follows (rep - det) - (thp - thn): both pairs steer into the same loads} -400 380 0 0 0.2 0.2 {}
+T {both pairs steer into the same loads, so first_p - first_n follows (rep - det) - (thp - thn)} -400 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 480 0 0 {name=MTD w=40u l=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 510 0 1 {name=l7 lab=tail_detector}
 C {lab_pin.sym} -420 480 0 0 {name=l8 lab=bias}
@@ -56,7 +56,7 @@ C {lab_pin.sym} 620 660 0 1 {name=l23 lab=first_n}
 C {lab_pin.sym} 580 630 0 0 {name=l24 lab=rep}
 C {lab_pin.sym} 620 600 0 1 {name=l25 lab=source_rep}
 C {lab_pin.sym} 620 630 0 1 {name=l26 lab=source_rep}
-T {40 um2 for 0.7 mV sigma, wide to leave the tail headroom at thp 1.0 V; own well} 660 620 0 0 0.2 0.2 {}
+T {40 um2 for 0.7 mV sigma, wide for tail headroom at thp 1.0 V, own well} 660 620 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1100 630 0 0 {name=MDET w=40u l=1u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 660 0 1 {name=l27 lab=first_p}
 C {lab_pin.sym} 1080 630 0 0 {name=l28 lab=det}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 120 780 0 1 {name=l38 lab=source_thn}
 C {sg13g2_pr/rppd.sym} 600 780 0 0 {name=RFP w=3e-6 l=100e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 750 0 1 {name=l39 lab=first_p}
 C {lab_pin.sym} 600 810 0 1 {name=l40 lab=gnd}
-T {8.7 kOhm: thn at 0.1 V keeps its pair out of triode} 660 770 0 0 0.2 0.2 {}
+T {8.7 kOhm: low enough that thn at 0.1 V leaves its device saturated} 660 770 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1100 780 0 0 {name=RFN w=3e-6 l=100e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1100 750 0 1 {name=l41 lab=first_n}
 C {lab_pin.sym} 1100 810 0 1 {name=l42 lab=gnd}
@@ -178,7 +178,7 @@ C {lab_pin.sym} 120 2490 0 1 {name=l107 lab=drain_p}
 C {lab_pin.sym} 80 2460 0 0 {name=l108 lab=fire}
 C {lab_pin.sym} 120 2430 0 1 {name=l109 lab=rail}
 C {lab_pin.sym} 120 2460 0 1 {name=l110 lab=rail}
-T {narrow: a slow rise of the drains keeps the latch nodes from kicking above the rail} 160 2450 0 0 0.2 0.2 {}
+T {narrow: a slow rise of the drains keeps the latch nodes within 70 mV of the rail} 160 2450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 2460 0 0 {name=M10 w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 2490 0 1 {name=l111 lab=drain_n}
 C {lab_pin.sym} 580 2460 0 0 {name=l112 lab=fire}
@@ -213,7 +213,7 @@ C {lab_pin.sym} -380 3060 0 1 {name=l131 lab=hold_b}
 C {lab_pin.sym} -420 3090 0 0 {name=l132 lab=set}
 C {lab_pin.sym} -380 3120 0 1 {name=l133 lab=gnd}
 C {lab_pin.sym} -380 3090 0 1 {name=l134 lab=gnd}
-T {set and clear overpower the weak keeper; no stacked devices, so no floating node} -340 3080 0 0 0.2 0.2 {}
+T {set and clear overpower the weak keeper, and no device is stacked, so no node floats} -340 3080 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 3090 0 0 {name=MCLR w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 3060 0 1 {name=l135 lab=hold}
 C {lab_pin.sym} 80 3090 0 0 {name=l136 lab=clear}
@@ -290,7 +290,7 @@ C {lab_pin.sym} 120 4410 0 1 {name=l185 lab=rail}
 C {lab_pin.sym} 80 4440 0 0 {name=l186 lab=rail}
 C {lab_pin.sym} 120 4470 0 1 {name=l187 lab=bleed}
 C {lab_pin.sym} 120 4440 0 1 {name=l188 lab=gnd}
-T {diode bleed: about 100 uA at 1.32 V and fast-cold, a few uA at 1.08 V} 160 4430 0 0 0.2 0.2 {}
+T {diode bleed: about 100 uA at 1.32 V and fast-cold, 8 to 33 uA at 1.08 V} 160 4430 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 4440 0 0 {name=MR2 w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 4410 0 1 {name=l189 lab=bleed}
 C {lab_pin.sym} 580 4440 0 0 {name=l190 lab=bleed}
