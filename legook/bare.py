@@ -96,8 +96,8 @@ def probed_netlist(text):
     return "\n".join(lines) + "\n"
 
 
-def bare_netlist(text, trim_a, det_a):
-    """The transmitter without its comparator, its DAC replaced by the two currents it gave.
+def bare_netlist(text, trim_a, det_a, keep_comparator=False):
+    """The circuit without its comparator, its DAC replaced by the two currents it gave.
 
     Each current flows into its output net, as the probes of probed_netlist read it.
     """
@@ -106,7 +106,7 @@ def bare_netlist(text, trim_a, det_a):
     nets = _dac_nets(lines[dac].split())
     lines[dac] = "\n".join([f"Idac_trim {nets['vcc']} {nets['i_trim']} dc {trim_a:.9e}",
                             f"Idac_det {nets['gnd']} {nets['i_det']} dc {det_a:.9e}"])
-    if comparator is not None:
+    if comparator is not None and not keep_comparator:
         del lines[comparator]
     return "\n".join(lines) + "\n"
 
@@ -148,28 +148,30 @@ def check_start(plot, start, label, nodes=START_NODES):
 class Bench:
     """A bench deck without .control, split into the pieces that each run needs."""
 
-    def __init__(self, deck, header, netlist, folder, root):
+    def __init__(self, deck, header, netlist, folder, root, keep_comparator=False):
         with open(deck) as handle:
             text = handle.read()
         self.title = text.splitlines()[0] + "\n"
         self.body = inline_includes(deck_body(text), root) + "\n"
+        self.control = control_section(text)
+        self.keep_comparator = keep_comparator
         self.includes = f".include {os.path.abspath(header)}\n.include {os.path.abspath(netlist)}\n"
         with open(netlist) as handle:
             self.cells = handle.read()
         self.folder = folder
         self.root = root
-        self.left_out = left_out_paths(self.body)
+        self.left_out = left_out_paths(self.body)[:1 if keep_comparator else None]
         self.probes = probes(self.body)
 
     def simulate(self, name, netlist, control):
-        """Write NAME.sp, run it and return the plots of NAME.raw."""
+        """Write NAME.sp, run it and return the plots of NAME.raw, if the run wrote it."""
         with open(os.path.join(self.folder, f"{name}.sp"), "w") as handle:
             handle.write(self.title + self.includes + netlist + control)
         raw = os.path.join(self.folder, f"{name}.raw")
         if os.path.exists(raw):
             os.remove(raw)
         run_ngspice(self.folder, f"{name}.sp", f"{name}.log", self.root, STOPS)
-        return read_raw(raw)
+        return read_raw(raw) if os.path.exists(raw) else []
 
     def whole(self, name, control):
         """The whole circuit with its DAC's outputs probed."""
@@ -181,13 +183,109 @@ class Bench:
 
     def carrier(self, name, trim_a, det_a, start, control, nodes=START_NODES):
         """The bare circuit, Newton guided to the whole one's operating point; its transient plot."""
-        netlist = bare_netlist(self.body, trim_a, det_a) + nodeset_lines(start)
+        netlist = self.bare(trim_a, det_a) + nodeset_lines(start)
         found = [plot for label, plot in self.simulate(name, netlist, control) if "transient" in label.lower()]
         if not found:
             raise RawError(f"{name}.raw holds no transient plot")
         check_start(found[-1], start, name, nodes)
         return found[-1]
 
+    def bare(self, trim_a, det_a):
+        return bare_netlist(self.body, trim_a, det_a, self.keep_comparator)
+
     def devices(self, netlist):
         """The cells and a transmitter netlist, for a measure that walks every device."""
         return self.cells + "\n" + netlist
+
+
+# A PLAIN DECK
+
+def control_section(text):
+    """The deck's .control to .endc lines, or an empty string."""
+    lines = text.splitlines()
+    starts = [i for i, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if not starts:
+        return ""
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise env.MeasureError("the deck needs one .control section closed by .endc")
+    return "\n".join(lines[starts[0]:ends[0] + 1]) + "\n.end\n"
+
+
+def initial_solution(log_text):
+    """{node: volts} of the first 'Initial Transient Solution' table in an ngspice log."""
+    lines = log_text.splitlines()
+    for index, line in enumerate(lines):
+        if line.strip() == "Initial Transient Solution":
+            break
+    else:
+        raise RawError("the log holds no initial transient solution")
+    found = {}
+    for line in lines[index + 1:]:
+        words = line.split()
+        if not words or all(set(word) <= {"-"} for word in words) or words[0] == "Node":
+            if found and not words:
+                break
+            continue
+        if len(words) != 2:
+            break
+        try:
+            found[words[0].lower()] = float(words[1])
+        except ValueError:
+            break
+    if not found:
+        raise RawError("the initial transient solution is empty")
+    return found
+
+
+def run_deck(bench, nodes):
+    """The deck's own control on the bare circuit, from the whole circuit's operating point.
+
+    Returns the bare run's log, for the figures that the control prints.
+    """
+    if not bench.control:
+        raise env.MeasureError("the deck has no .control section")
+    control = "\n".join([".control", "set filetype=binary", "save all", "op", "write whole_op.raw", ".endc", ".end"])
+    points = [plot for label, plot in bench.whole("whole_op", control + "\n") if "operating" in label.lower()]
+    if len(points) != 1:
+        raise RawError(f"whole_op.raw holds {len(points)} operating points, not one")
+    trim_a, det_a = bench.currents(points[0])
+    start = operating_point(points[0], 0, bench.left_out)
+    bench.simulate("bare", bench.bare(trim_a, det_a) + nodeset_lines(start), bench.control)
+    with open(os.path.join(bench.folder, "bare.log"), errors="replace") as handle:
+        log = handle.read()
+    first = initial_solution(log)
+    for node in nodes:
+        if node not in start or node not in first:
+            raise RawError(f"node {node} is missing from the operating point or the run's first point")
+        if abs(first[node] - start[node]) > START_TOLERANCE:
+            raise env.MeasureError(f"the run starts with {node} at {first[node]:.4f} V, "
+                                   f"{(first[node] - start[node]) * 1e3:+.1f} mV off the whole circuit's")
+    return log
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(description="Run a deck with its DAC, and its comparator, left out")
+    parser.add_argument("deck")
+    parser.add_argument("--start", required=True, help="nodes, with commas, whose start must match the whole circuit")
+    parser.add_argument("--keep-comparator", action="store_true")
+    args = parser.parse_args(argv)
+    try:
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+            if not os.environ.get(key):
+                raise ValueError(f"{key} is not set")
+        bench = Bench(args.deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                      os.environ.get("SIGNOFF_DIR", "."), os.getcwd(), args.keep_comparator)
+        log = run_deck(bench, [node.strip().lower() for node in args.start.split(",") if node.strip()])
+    except (OSError, ValueError) as exc:
+        print(f"bare run failed: {exc}", file=sys.stderr)
+        return 1
+    sys.stdout.write(log)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

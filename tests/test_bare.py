@@ -93,3 +93,41 @@ def test_a_run_that_starts_elsewhere_fails():
     plot["v(xdut.vb_pa)"] = np.array([0.9, 0.9])
     with pytest.raises(ValueError):
         bare.check_start(plot, start, "trim_31")
+
+
+def test_control_section_is_cut_out_whole():
+    deck = "title\nR1 a 0 1k\n.control\ntran 1p 1n\nprint v(a)\n.endc\n.end\n"
+    assert bare.control_section(deck) == ".control\ntran 1p 1n\nprint v(a)\n.endc\n.end\n"
+    assert bare.control_section("title\nR1 a 0 1k\n.end\n") == ""
+    with pytest.raises(ValueError):
+        bare.control_section("title\n.control\ntran 1p 1n\n.end\n")
+
+
+LOG = """Circuit: detector
+Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+rf_out                                       0
+det                                   0.645671
+rep                                   0.645683
+vvcc#branch                         -0.0379664
+
+low = 1.8e-01
+"""
+
+
+def test_initial_solution_reads_the_node_table():
+    first = bare.initial_solution(LOG)
+    assert first["det"] == pytest.approx(0.645671)
+    assert first["rep"] == pytest.approx(0.645683)
+    assert first["vvcc#branch"] == pytest.approx(-0.0379664)
+    assert "low" not in first
+
+
+def test_log_without_initial_solution_fails():
+    with pytest.raises(ValueError):
+        bare.initial_solution("Circuit: detector\nlow = 1.8e-01\n")
+    with pytest.raises(ValueError):
+        bare.initial_solution("Initial Transient Solution\n--------\n\nNode Voltage\n---- -------\n\n")
