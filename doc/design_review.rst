@@ -273,3 +273,90 @@ circuit's own runs are listed with it (F1 to F10).
        mismatch. ``make trim-sweep`` runs all 32 codes outside CI; not run
        yet.
      - ``dac_mismatch`` (row ``dac_monotonic_mismatch``), ``trim``.
+
+Review of the drawn core's revision
+-----------------------------------
+
+After the drawn core landed, its runs showed three faults (F11 to F13), and
+the revised plan was read once more by a reviewer with the specification and
+the plan alone. U1, U2 and U4 of that reading are below. U3, U5 and U6 concern
+the drawn lines, and the README's section on the lines says what was done for
+each; the check of one line against a field solution (U5) was not done, since
+no field solver is installed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F11
+     - With the first comparator the calibration budget did not close at
+       ss_hot: the trip was 0.97 dB off and the three-sigma offset 19.9 mV,
+       0.81 dB at the detector's slope there. Its latch left the nodes
+       between its pairs floating, its preamplifier gain was about 2, and
+       its sampling caps settled through the 1 kOhm threshold source.
+     - Serious (cal rows)
+     - The comparator was rebuilt as the architecture's continuous-time
+       preamplifier ahead of a StrongARM (see U1 and U2), with every
+       internal node of the latch precharged and the decision held by a
+       keeper. The trip that remains at ss_hot, 0.78 dB, is the detector's
+       own move at 3 dBm against a threshold set at tt; the comparator adds
+       under 0.06 dB.
+     - ``comparator``, ``comparator_cm``, ``comparator_mismatch``; the
+       calibration budget table in ``doc/``. The trip row stands in
+       ``signoff/pending``.
+   * - F12
+     - CI took 69 minutes on 8 cores and 161 on 2, over its aims of 30 and
+       100, so a two-core machine could not land a change. The ``trim``
+       bench, four codes of 24 ns of carrier on the whole transmitter at
+       every corner, was most of it.
+     - Serious (CI limit)
+     - Carrier runs leave out the DAC and the comparator, which hold still
+       under the carrier and took two thirds of each time point. The DAC's
+       currents and every node voltage come from an operating point of the
+       whole circuit, and the left-out blocks' stress and DC power are put
+       back from it. ``trim`` runs three codes and sweeps the DAC's law by
+       DC, and ``dac_mismatch`` sweeps its codes by DC.
+     - CI times on 8 and 2 cores in the README, with each bench's CPU
+       minutes.
+   * - F13
+     - Gear integration at a 0.4 ps ceiling reads the 60 GHz output low:
+       0.18 dB at ss_hot and about 0.07 dB at tt at full scale.
+     - Moderate (pout rows, trim rows)
+     - ``trim`` integrates by the trapezoidal rule at 0.4 ps, which agrees
+       with gear at 0.2 ps within 0.001 dB. ``tran`` keeps gear at 0.4 ps
+       until its edges are checked against a finer step at every corner, so
+       its ON output reads low by as much.
+     - The failure note on the trim bench's settling.
+   * - U1
+     - Complementary lv input pairs on ``vddl`` leave a gap around the
+       detector's level at ss_cold, and where both conduct the trip moves
+       with the common mode.
+     - Serious (cal rows)
+     - Both input pairs are hv PMOS of one size on ``vcc``, so the
+       comparator takes ``vcc`` as well as the ports the architecture
+       lists.
+     - ``comparator_cm`` prints the offset with ``thn`` at 0.1 V and ``thp``
+       at 1.0 V at every corner.
+   * - U2
+     - Each pair sits about 0.2 V off balance at the trip, so a few percent
+       of tail mismatch moves the trip by 12 to 17 mV, and a low-gain
+       preamplifier passes the latch's offset on.
+     - Serious (cal rows)
+     - 3.75 kOhm of degeneration a side keeps both pairs linear at the
+       trip, and a second stage brings the preamplifier's gain to 10.1
+       (ss_hot) to 17.3 (ff_cold).
+     - ``comparator_mismatch`` over 30 seeds with every device drawn on its
+       own, and ``comparator`` for the trip at every corner.
+   * - U4
+     - The carrier transients the plan needs would cost about 290 CPU
+       minutes, 146 minutes on two cores.
+     - Serious (CI limit)
+     - As F12: each run holds only the blocks that move under the carrier,
+       starts from its own operating point, and the DAC's law and mismatch
+       come from DC sweeps.
+     - CI times in the README.

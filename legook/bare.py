@@ -173,9 +173,9 @@ class Bench:
         run_ngspice(self.folder, f"{name}.sp", f"{name}.log", self.root, STOPS)
         return read_raw(raw) if os.path.exists(raw) else []
 
-    def whole(self, name, control):
+    def whole(self, name, control, body=None):
         """The whole circuit with its DAC's outputs probed."""
-        return self.simulate(name, probed_netlist(self.body), control)
+        return self.simulate(name, probed_netlist(body or self.body), control)
 
     def currents(self, plot, index=0):
         """The DAC's two output currents at one point of a run of the whole circuit."""

@@ -16,8 +16,10 @@ WINDOW_S = 0.5e-9
 CODES = 32
 TARGET_DBM = 3.0
 STEP_RANGE_DBM = (2.0, 4.0)
-CODE_SOURCE = "vcode"
-LAW_POINTS = 10  # sweep points a code
+CODE_SOURCE = "Vcode"
+LAW_HOLD_S = 200e-9  # each code of the law
+LAW_RAMP_S = 2e-9
+LAW_READ_S = 20e-9
 SAVES = ["v(rf_out)", "@q.xdut.xbias.xqfcb1.qnpn13g2[ie]", "@q.xdut.xbias.xqfcb2.qnpn13g2[ie]",
          "@q.xdut.xcore.xdriver_xq1.qnpn13g2[ib]"]
 
@@ -146,10 +148,25 @@ def measure(plots, end_s, law=None):
 
 # RUNS
 
+def law_body(body, hold_s=LAW_HOLD_S, ramp_s=LAW_RAMP_S):
+    """The bench with its code source stepping from 0 to 31, one code every hold_s."""
+    points = ["0 0"]
+    for code in range(1, CODES):
+        points += [f"{code * hold_s - ramp_s:.4g} {code - 1}", f"{code * hold_s:.4g} {code}"]
+    lines = body.splitlines()
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [CODE_SOURCE]]
+    if len(found) != 1:
+        raise env.MeasureError(f"the bench must hold one source {CODE_SOURCE}, not {len(found)}")
+    words = lines[found[0]].split()
+    lines[found[0]] = f"{words[0]} {words[1]} {words[2]} pwl({' '.join(points)})"
+    return "\n".join(lines) + "\n"
+
+
 def law_control():
-    """Operating point at every code, by a sweep of the bench's code source."""
-    lines = [".control", "set filetype=binary", "save all",
-             f"dc {CODE_SOURCE} 0 {CODES - 1} {1 / LAW_POINTS:g}", "write trim_law.raw", ".endc", ".end"]
+    """The whole transmitter without the carrier, the code stepping up every LAW_HOLD_S."""
+    end = CODES * LAW_HOLD_S
+    lines = [".control", "set filetype=binary", "alterparam carrier = 0", "reset", "save all",
+             f"tran 1n {end:g} 0 1n", "write trim_law.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -160,27 +177,39 @@ def cw_control(code, end_s, step_s):
     return "\n".join(lines) + "\n"
 
 
-def law_from_sweep(plot, probes=("i(v.xdut.vdac_trim)", "i(v.xdut.vdac_det)")):
-    """i_trim and i_det at the whole codes of a sweep with LAW_POINTS points a code."""
-    points = (CODES - 1) * LAW_POINTS + 1
-    currents = []
-    for name in probes:
-        values = np.real(np.asarray(vector(plot, name)))
-        if values.size != points:
-            raise RawError(f"the law's sweep holds {values.size} points, not {points}")
-        currents.append(values[::LAW_POINTS])
-    return tuple(currents)
+def law_from_staircase(plot, probes=("i(v.xdut.vdac_trim)", "i(v.xdut.vdac_det)"), hold_s=LAW_HOLD_S):
+    """i_trim, i_det and the index of each code's last point, code 0 first.
+
+    The currents are averaged over the last LAW_READ_S of each hold, by which the
+    DAC has settled (it takes 50 to 64 ns to 1 %). A carrier run starts from the
+    node voltages of its code's last point.
+    """
+    t = np.real(np.asarray(vector(plot, "time")))
+    if t[-1] < CODES * hold_s - 1e-12:
+        raise env.MeasureError(f"the law's run ends at {t[-1] * 1e9:.0f} ns, before all {CODES} codes")
+    currents = [[], []]
+    ends = []
+    for code in range(CODES):
+        end = (code + 1) * hold_s
+        window = (t >= end - LAW_READ_S) & (t <= end)
+        if np.count_nonzero(window) < 2:
+            raise env.MeasureError(f"the law's run has no points at the end of code {code}")
+        for values, name in zip(currents, probes):
+            values.append(env.time_mean(t[window], np.real(np.asarray(vector(plot, name)))[window]))
+        ends.append(int(np.nonzero(window)[0][-1]))
+    return np.array(currents[0]), np.array(currents[1]), ends
 
 
 def run(bench, end_s, step_s):
     """The DAC's law, then full scale, code 0 and the code nearest 3 dBm on the carrier."""
-    sweeps = [plot for label, plot in bench.whole("trim_law", law_control()) if "dc" in label.lower()]
-    if len(sweeps) != 1:
-        raise RawError(f"the law's raw file holds {len(sweeps)} DC sweeps, not one")
-    trim, det = law_from_sweep(sweeps[0], bench.probes)
+    runs = [plot for label, plot in bench.whole("trim_law", law_control(), law_body(bench.body))
+            if "transient" in label.lower()]
+    if len(runs) != 1:
+        raise RawError(f"trim_law.raw holds {len(runs)} transient runs, not one")
+    trim, det, ends = law_from_staircase(runs[0], bench.probes)
 
     def carrier(code):
-        start = bare.operating_point(sweeps[0], code * LAW_POINTS, bench.left_out)
+        start = bare.operating_point(runs[0], ends[code], bench.left_out)
         return bench.carrier(f"trim_{code}", trim[code], det[code], start, cw_control(code, end_s, step_s))
 
     plots = {code: carrier(code) for code in (CODES - 1, 0)}

@@ -189,26 +189,48 @@ def test_law_that_falls_or_is_short_fails():
         trim.interpolate(power, broken)
 
 
-def test_law_control_sweeps_every_code():
+def test_law_control_runs_the_staircase_without_the_carrier():
     lines = trim.law_control().splitlines()
-    assert "dc vcode 0 31 0.1" in lines
-    assert "write trim_law.raw" in lines
+    assert lines.index("alterparam carrier = 0") < lines.index("reset") < lines.index("tran 1n 6.4e-06 0 1n")
 
 
-def test_law_is_read_at_whole_codes():
-    level = np.linspace(0, 31, 311)
-    plot = {"i(v.xdut.vdac_trim)": 1e-6 * (100 + 10 * level), "i(v.xdut.vdac_det)": -40e-6 - 1e-7 * level}
-    trim_a, det_a = trim.law_from_sweep(plot)
+def test_law_body_steps_the_code_source():
+    body = "* bench\nVcode code 0 0\nBcode0 code0_src 0 v = 1\n"
+    line = trim.law_body(body).splitlines()[1]
+    assert line.startswith("Vcode code 0 pwl(0 0 1.98e-07 0 2e-07 1 3.98e-07 1 4e-07 2 ")
+    assert line.endswith("6.2e-06 31)")
+    with pytest.raises(ValueError):
+        trim.law_body("* bench\nBcode0 code0_src 0 v = 1\n")
+
+
+def staircase(level_of_code, hold=200e-9):
+    """A law run: i_trim settles at each code with a 10 ns time constant."""
+    t = np.arange(0, 32 * hold + 1e-12, 0.5e-9)
+    code = np.minimum(31, np.floor(t / hold))
+    target = np.array([level_of_code(c) for c in code])
+    start = np.array([level_of_code(max(0, c - 1)) for c in code])
+    age = t - code * hold
+    trim_a = target + (start - target) * np.exp(-age / 10e-9)
+    return {"time": t, "i(v.xdut.vdac_trim)": trim_a, "i(v.xdut.vdac_det)": np.full(t.size, -40e-6),
+            "v(xdut.vb_pa)": 0.8 + 0.001 * code}
+
+
+def test_law_is_read_settled_at_the_end_of_each_hold():
+    trim_a, det_a, ends = trim.law_from_staircase(staircase(lambda c: 1e-6 * (100 + 10 * c)))
     assert trim_a.size == 32 and det_a.size == 32
-    assert trim_a[0] == pytest.approx(100e-6) and trim_a[31] == pytest.approx(410e-6)
-    assert trim_a[7] == pytest.approx(170e-6)
-    assert det_a[31] == pytest.approx(-43.1e-6)
+    assert trim_a[0] == pytest.approx(100e-6, rel=1e-4)
+    assert trim_a[7] == pytest.approx(170e-6, rel=1e-4)
+    assert trim_a[31] == pytest.approx(410e-6, rel=1e-4)
+    assert det_a[31] == pytest.approx(-40e-6)
+    plot = staircase(lambda c: 1e-6 * (100 + 10 * c))
+    assert plot["v(xdut.vb_pa)"][ends[5]] == pytest.approx(0.805)
 
 
-def test_law_sweep_of_another_length_or_without_a_probe_fails():
-    level = np.linspace(0, 31, 312)
-    plot = {"i(v.xdut.vdac_trim)": 1e-6 * (100 + level), "i(v.xdut.vdac_det)": -40e-6 + 0 * level}
+def test_law_run_that_stops_early_or_without_a_probe_fails():
+    plot = staircase(lambda c: 1e-6 * (100 + 10 * c))
+    short = {key: value[: value.size // 2] for key, value in plot.items()}
     with pytest.raises(ValueError):
-        trim.law_from_sweep(plot)
+        trim.law_from_staircase(short)
+    del plot["i(v.xdut.vdac_det)"]
     with pytest.raises(ValueError):
-        trim.law_from_sweep({"i(v.xdut.vdac_trim)": np.linspace(1e-4, 4e-4, 311)})
+        trim.law_from_staircase(plot)
