@@ -263,8 +263,8 @@ circuit's own runs are listed with it (F1 to F10).
    * - T5
      - A 32-code carrier sweep at every corner costs about 50 CPU minutes.
      - Moderate (CI time)
-     - ``trim`` sweeps the DAC's law by DC through all 32 codes and runs
-       three codes on the carrier (full scale, code 0 and the code nearest
+     - ``trim`` reads the DAC's law in one transient through all 32 codes
+       without the carrier and runs three codes on the carrier (full scale, code 0 and the code nearest
        3 dBm), each from its own operating point for 24 ns, because the
        carrier's start moves the cells' current loop and heats the HBTs
        (thermal time constant about 5 ns). The step near 3 dBm is the DAC's
@@ -319,8 +319,9 @@ no field solver is installed.
        under the carrier and took two thirds of each time point. The DAC's
        currents and every node voltage come from an operating point of the
        whole circuit, and the left-out blocks' stress and DC power are put
-       back from it. ``trim`` runs three codes and sweeps the DAC's law by
-       DC, and ``dac_mismatch`` sweeps its codes by DC.
+       back from it. ``trim`` runs three codes and reads the DAC's law from
+       one transient without the carrier, and ``dac_mismatch`` sweeps its
+       codes by DC.
      - CI times on 8 and 2 cores in the README, with each bench's CPU
        minutes.
    * - F13
@@ -358,5 +359,5 @@ no field solver is installed.
      - Serious (CI limit)
      - As F12: each run holds only the blocks that move under the carrier,
        starts from its own operating point, and the DAC's law and mismatch
-       come from DC sweeps.
+       come from a transient without the carrier and a DC sweep.
      - CI times in the README.

@@ -214,6 +214,18 @@ def deck_body(text):
     return "\n".join(body) + "\n"
 
 
+def without_instances(text, models):
+    """The deck without the instances of the named subcircuits; each must be there."""
+    lines = text.splitlines()
+    kept = [line for line in lines
+            if not (line.split() and line.split()[0][0].lower() == "x" and line.split()[-1].lower() in models)]
+    found = {line.split()[-1].lower() for line in lines if line.split() and line.split()[0][0].lower() == "x"}
+    missing = set(models) - found
+    if missing:
+        raise LoopError(f"the deck holds no instance of {', '.join(sorted(missing))}")
+    return "\n".join(kept) + "\n"
+
+
 def inline_includes(text, root, depth=0):
     if depth > 10:
         raise LoopError(".include nesting deeper than 10")
@@ -365,12 +377,14 @@ def check_point(folder, raw, state, powered):
 
 
 def measure(deck, header, netlist, cell, instance, breaks, states, folder, root, ramp=None, sweep=SWEEP,
-            settle=SETTLE):
+            settle=SETTLE, leave_out=()):
     """{(state, loop): (pm, ugf)}, each state linearised where a supply ramp leaves it."""
     with open(deck) as handle:
         deck_text = handle.read()
     title = deck_text.splitlines()[0] + "\n"
     body = deck_body(deck_text)
+    if leave_out:
+        body = without_instances(inline_includes(body, root), leave_out)
     ramp = ramp or {}
     known = deck_params(body)
     for name, params in [(state.name, state.params) for state in states] + [("ramp", ramp)]:
@@ -463,6 +477,8 @@ def main(argv=None):
                         help="ramp:PARAM=VALUE[,PARAM=VALUE], deck parameters that make the supplies ramp")
     parser.add_argument("--sweep", default=SWEEP)
     parser.add_argument("--settle", type=float, default=SETTLE, help="length of the supply ramp run, seconds")
+    parser.add_argument("--leave-out", action="append", default=[],
+                        help="a subcircuit whose instances the runs leave out, one that takes no part in any loop")
     args = parser.parse_args(argv)
 
     def compute():
@@ -471,7 +487,8 @@ def main(argv=None):
                 raise LoopError(f"{key} is not set")
         results = measure(args.deck, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                           args.cell.lower(), args.instance.lower(), args.breaks, args.states,
-                          os.environ.get("SIGNOFF_DIR", "."), os.getcwd(), args.ramp.params, args.sweep, args.settle)
+                          os.environ.get("SIGNOFF_DIR", "."), os.getcwd(), args.ramp.params, args.sweep, args.settle,
+                          [name.lower() for name in args.leave_out])
         return figures(results)
 
     return report("loops", compute)

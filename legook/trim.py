@@ -3,6 +3,7 @@
 import argparse
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -212,7 +213,9 @@ def run(bench, end_s, step_s):
         start = bare.operating_point(runs[0], ends[code], bench.left_out)
         return bench.carrier(f"trim_{code}", trim[code], det[code], start, cw_control(code, end_s, step_s))
 
-    plots = {code: carrier(code) for code in (CODES - 1, 0)}
+    # full scale and code 0 run side by side, so that a corner takes two carrier runs' time
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        plots = dict(zip((CODES - 1, 0), pool.map(carrier, (CODES - 1, 0))))
     power = {code: level_dbm(plot, end_s) for code, plot in plots.items()}
     middle = middle_code(power, trim)
     plots[middle] = carrier(middle)

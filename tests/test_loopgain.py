@@ -287,3 +287,12 @@ def test_state_on_a_missing_parameter_fails(tmp_path):
         measure(str(tmp_path / "deck.sp"), str(tmp_path / "header.spice"), str(tmp_path / "cells.spice"),
                 "loopcell", "xdut", [parse_break("main=fb:Rin")], [State("odd", {"gm9": "1m"})],
                 str(tmp_path), str(tmp_path))
+
+
+def test_left_out_instances_go_and_others_stay():
+    from legook import loopgain
+    text = "Xbias a b legook_bias\nXcomparator rep det legook_comparator\nR1 a 0 1k\n"
+    kept = loopgain.without_instances(text, {"legook_comparator"})
+    assert kept == "Xbias a b legook_bias\nR1 a 0 1k\n"
+    with pytest.raises(ValueError):
+        loopgain.without_instances(text, {"legook_dac"})

@@ -75,12 +75,14 @@ more, so mu is nearly the inverse of the output's reflection. Its least value,
 1.052, lies at 1 GHz, where the output network reflects most, the same at
 every corner and state, and above 40 GHz mu stays at 1.07 or more.
 
-The calibration row is unmet. The model and its bench are not built yet, and
-the built blocks already miss the row at ss_hot, where the detector and
-comparator trip 0.97 dB off and the comparator's three-sigma offset of 19.9 mV
-adds 0.81 dB at the settled detector slope of 24.6 mV/dB, 1.78 dB before the
-DAC step. The detector slope is read between 2.5 and 3.5 dBm of output, each
-level settled for 30 ns.
+The calibration row is unmet. The model and its bench are not built yet. On
+the built blocks the calibration budget (the note "Calibration budget" in
+`doc/`) sums to 0.59 to 1.35 dB over the corners before the model's own
+error, and with the model's 0.3 dB share at the chosen code it misses at
+ss_hot by 0.15 dB. Nearly all of that is the trip: at ss_hot the detector's
+own output reaches the threshold set at tt near 3.73 dBm, while the rebuilt
+comparator adds under 0.06 dB. The detector slope is read between 2.5 and
+3.5 dBm of output, each level settled for 30 ns.
 
 Our own rows, from the architecture's budgets and the design review:
 
@@ -131,26 +133,36 @@ and 11 ports), 63,424 um2, 50.7 fF of wiring on the input tree and 71.0 fF on
 the output tree, and the planted layout fault caught by LVS.
 
 The `tran` bench also prints the edge latency and skew, the `vcb` average
-current and the DC power per supply. The `trim` bench runs four codes (31, 16,
-8, 0), each from its own operating point for 24 ns of carrier: the carrier's
-start moves the cells' current loop and heats the HBTs (the kit's thermal time
-constant is about 5 ns), and full scale drifts down by several tenths of a dB
-as they heat. At 24 ns the lower codes have not quite settled: over the last
-4 ns code 0 falls by 0.02 dB/ns at tt and 0.06 dB/ns at ss_cold and rises by
-0.03 dB/ns at ff_cold. If the drift decays with the 5 ns thermal constant, the
-lower codes read 0.1 to 0.3 dB off, high at the slow corners and low at
-ff_cold, where the `trim_range` row has 0.9 dB left. Because the DAC steps
-are nearly equal in dB, the largest step near 3 dBm is read from the slope
-between the measured codes. Currents and power are averaged over time.
-The `loops` bench breaks each loop inside the bias block and prints each margin
-with its unity-gain frequency.
+current and the DC power per supply. The `trim` bench first reads the DAC's
+law in place: one transient of the whole transmitter without the carrier, the
+code stepping up every 200 ns, i_trim read at the end of each step. It then
+runs full scale, code 0 and the code whose output, interpolated in i_trim in
+dB between those two, lies nearest 3 dBm, each from its own operating point
+for 24 ns of carrier: the carrier's start moves the cells' current loop and
+heats the HBTs (the kit's thermal time constant is about 5 ns). At 24 ns the
+lower codes have not quite settled. At tt code 0 read 0.71 dBm at 24 ns and
+0.82 dBm at 48 ns in a longer run outside CI, so the lower codes may read 0.1
+to 0.3 dB off. The step near 3 dBm is the DAC's largest step there, in dB,
+times the steeper of the two measured slopes of output against i_trim, which
+bounds it from above while compression makes the slope fall with the code.
+Currents and power are averaged over time. The `loops` bench breaks each loop
+inside the bias block and prints each margin with its unity-gain frequency.
 
-CI is over its time aims of 30 minutes on 8 cores and 100 minutes on 2 cores.
-The run of commit 9b1bb42 took 68 minutes on 8 cores with nothing beside it,
-and 334 CPU minutes. Its `trim` bench took 185 of them, and 54 minutes at
-ff_cold alone, the longest job; `tran` took 40 (12 at most a corner). No
-two-core run has been timed since commit f32f4bc (161 minutes, before the
-lines); at 334 CPU minutes it would take more than 167.
+The carrier benches (`tran`, `trim`, `detector`, `comparator`) run without
+the DAC, which holds still under the carrier, and `tran` and `trim` without
+the idle comparator too. Those blocks took two thirds of each time point. The
+DAC's two output currents and every node voltage come from an operating point
+of the whole circuit, the run must start within 5 mV of it at the bias nodes,
+and `tran` puts the left-out blocks' terminal voltages and DC power back from
+it. At tt `tran` read every figure as the whole circuit had, to the rounding of
+the tables above. `trim` integrates by the trapezoidal rule at 0.4 ps, which
+agrees with gear at 0.2 ps within 0.001 dB at ss_hot. Gear at 0.4 ps, which
+`tran` still uses, reads the full-scale output 0.18 dB low at ss_hot and about
+0.07 dB low at tt, and 0.07 dB high at ff_cold against the trapezoidal rule,
+so the `tran` power rows err low at the weak corners. The failure note on the
+trim bench's settling gives the runs.
+
+CI_TIME_PARAGRAPH
 
 The operating point of the whole transmitter converges at some corners only by
 ngspice's transient fallback, which ramps the supplies as the start-up bench
@@ -236,6 +248,15 @@ note "Level plan and the bias of the power cells" in `doc/`.
 - `vcb` is regulated at 1.36 V with a 1 mA standing bleed, and the `vcb` and
   `vcc_drv` reference loops have a series resistor under their dominant
   capacitors, which gives them their phase margin.
+- The comparator is a continuous-time preamplifier ahead of a StrongARM. Two
+  hv PMOS pairs of one size on `vcc`, one on `rep` and `det` and one on `thn`
+  and `thp`, each side degenerated by 3.75 kOhm, steer into one pair of loads,
+  so it trips where `rep - det` equals `thp - thn` over the whole threshold
+  range. A second stage brings the gain to the latch to 10 (ss_hot) to 17
+  (ff_cold), and the StrongARM precharges both latch nodes and both nodes
+  between its pairs. The cell takes `vcc` as well as the ports that the
+  architecture's block table lists. Its design and six failed attempts are in
+  the failure note "Comparator rebuild".
 
 Two records run outside CI: `make crossed` runs the short benches at six
 crossed corners (the record is "Crossed corners" in `doc/`), and
@@ -320,7 +341,7 @@ signoff's own check holds it to the schematic and to Magic's capacitance.
 | `cells/` | xschem schematics of the leaf cells |
 | `spice/` | hand-written `legook_core` (driver and cells), top level `legook_tx` and the coil model |
 | `benches/` | ngspice decks of the transmitter and of each block |
-| `legook/` | measurements: envelope, eye, spectra, S-parameters, trim steps, loop gain, device stress |
+| `legook/` | measurements (envelope, eye, spectra, S-parameters, trim steps, loop gain, device stress) and the runners of the carrier benches without the DAC |
 | `tests/` | tests of the measurements, cases and planted faults |
 | `layout/` | Magic script of the drawn core, the kit cells it reads, and its picture |
 | `signoff/` | sign-off configurations, the locked rows and the pending list |

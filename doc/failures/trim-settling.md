@@ -98,10 +98,15 @@ fed by ideal sources, and the comparator left out, code 0 at tt over 6 ns took
 57 s against 161 s, and its output differed by 0.015 dB at most from 1 to
 6 ns (`vb_pa` within 0.04 mV).
 
-The `trim` bench now runs the DAC's law first, a DC sweep of the whole
-transmitter through all 32 codes (about 20 s). Each bit moves linearly between
-whole codes, so the sweep passes from code to code without Newton failing,
-which 32 separate operating points did at about 6 s each. Then full scale runs
+The `trim` bench now reads the DAC's law first. A DC sweep of the whole
+transmitter through all 32 codes took about 20 s and agreed with separate
+operating points at tt, but in the first CI run it slid at ss_hot into the
+DAC's second solution, with no current, right after code 0. Operating points
+after each code change did the same, and with a reset before each they cost
+about 8 s a code. The law is now one transient of the whole transmitter
+without the carrier, the code stepping up every 200 ns on ramps of 2 ns (about
+2.5 minutes a corner), which follows the DAC as the chip would. Holds of
+100 ns moved i_trim by 0.1 % at code 16 and a step by 0.009 dB. Then full scale runs
 24 ns, as before, since at ff_cold it still fell by 0.07 dB from 16 to 24 ns.
 So does code 0, and then the code whose output, interpolated in i_trim in dB
 between those two, lies nearest 3 dBm. The step near 3 dBm is the DAC's largest step there
