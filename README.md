@@ -40,7 +40,7 @@ core in each run's netlist is the extraction with its lines. In the tables,
 "schematic" means schematic netlists alone.
 
 The figures below are from the whole CI run (`.ci/run` on a clean clone) of
-commit 9b1bb42. The `tran` bench sends the
+commit e5d2fdc. The `tran` bench sends the
 hardest cases of PRBS-7 at 4 Gb/s (the longest OFF run, a lone ON bit, the
 longest ON run, a lone OFF bit, alternating bits) after an 8 ns ON preamble in
 which the current loop settles under drive, with a -3 dBm carrier and the
@@ -53,14 +53,14 @@ full-scale code.
 | Envelope rise, ps (`tran`) | extracted core | 120 max | 72 | 110 | 87 | 43 | met |
 | Envelope fall, ps (`tran`) | extracted core | 120 max | 84 | 114 | 79 | 61 | met |
 | Bit errors (`tran`) | extracted core | 0 | 0 | 0 | 0 | 0 | met |
-| DC power, mW (`tran`) | extracted core | 120 max | 105.9 |  |  |  | met |
-| PAE, % (`tran`, stretch) | extracted core | 10 min | 7.5 |  |  |  | stretch, unmet |
-| Input S11 at full-scale code, dB (`sp`) | extracted core | -7 max | -20.8 | -18.0 | -18.5 | -11.6 | met |
+| DC power, mW (`tran`) | extracted core | 120 max | 106.3 |  |  |  | met |
+| PAE, % (`tran`, stretch) | extracted core | 10 min | 7.4 |  |  |  | stretch, unmet |
+| Input S11 at full-scale code, dB (`sp`) | extracted core | -7 max | -20.8 | -17.4 | -18.5 | -11.6 | met |
 | Input S11 at code 0, dB (`sp`) | extracted core | -7 max | -11.7 | -14.6 | -12.1 | -8.1 | met |
 | mu ON (`sp`) | extracted core | 1 min | 1.052 | 1.052 | 1.052 | 1.052 | met |
 | mu OFF (`sp`) | extracted core | 1 min | 1.052 | 1.052 | 1.052 | 1.052 | met |
 | Output after calibration, dB from 3 dBm (model bench) | not built | 1.5 max |  |  |  |  | unmet, pending |
-| Detector slope, mV/dB (`detector`) | schematic | 20 min | 25.9 | 24.6 | 26.1 | 27.0 | met |
+| Detector slope, mV/dB (`detector`) | schematic | 20 min | 25.9 | 24.6 | 26.1 | 27.1 | met |
 | Model against transistors, dB (model bench) | not built | 0.7 max |  |  |  |  | not built, pending |
 | Eye on the model, % (model bench, stretch) | not built | 70 min |  |  |  |  | not built |
 | Start-up, ns (`startup`) | extracted core | 500 max | 182 | 212 | 208 | 153 | met |
@@ -104,27 +104,27 @@ Our own rows, from the architecture's budgets and the design review:
 | CE Vce, V (`tran`) | extracted core | 1.2 max | 0.91 | 0.85 | 0.96 | 0.94 | met |
 | Driver Vce, V (`tran`) | extracted core | 2.2 max | 1.54 | 1.52 | 1.47 | 1.55 | met |
 | Other HBT Vce, V (`tran`) | extracted core | 1.6 max | 1.36 | 1.35 | 1.37 | 1.36 | met |
-| Full scale, dBm (`trim`) | extracted core | 6.5 to 10.5 | 9.15 | 7.03 | 6.59 | 9.05 | met |
-| Output at code 0, dBm (`trim`) | extracted core | 1.5 max | 0.69 | -0.99 | -3.12 | 0.60 | met |
-| Step near 3 dBm, dB (`trim`) | extracted core | 0.5 max | 0.36 | 0.32 | 0.36 | 0.32 | met |
-| `vcb` follower current, mA (`trim`) | extracted core | 0 min | 1.14 | 1.06 | 1.05 | 1.25 | met |
-| Driver base current, uA (`trim`) | extracted core | 0 min | 25.8 | 58.2 | 16.7 | 9.0 | met |
+| Full scale, dBm (`trim`) | extracted core | 6.5 to 10.5 | 9.20 | 7.22 | 6.71 | 8.98 | met |
+| Output at code 0, dBm (`trim`) | extracted core | 1.5 max | 0.71 | -0.83 | -3.03 | 0.54 | met |
+| Step near 3 dBm, dB (`trim`) | extracted core | 0.5 max | 0.36 | 0.35 | 0.37 | 0.32 | met |
+| `vcb` follower current, mA (`trim`) | extracted core | 0 min | 1.14 | 1.07 | 1.05 | 1.25 | met |
+| Driver base current, uA (`trim`) | extracted core | 0 min | 25.3 | 58.9 | 17.4 | 8.6 | met |
 | DAC smallest step, LSB (`dac_codes`) | schematic | 0 min | 0.58 | 0.59 | 0.58 | 0.57 | met |
 | DAC largest step, dB (`dac_codes`) | schematic | 0.35 max | 0.30 | 0.29 | 0.30 | 0.31 | met |
 | DAC settling after a code step, ns (`dac_codes`) | schematic | 80 max | 55 | 64 | 55 | 50 | met |
 | Modulator edge skew, ps (`moddrv`) | extracted core | -30 to 30 | -12.0 | -10.5 | -19.2 | -12.0 | met |
 | Modulator lone bit at a cell, ps (`moddrv`) | extracted core | 220 to 280 | 245.0 | 226.9 | 249.6 | 251.7 | met |
 | Modulator lv stress, V (`moddrv`) | extracted core | 1.32 max | 1.276 | 1.168 | 1.209 | 1.395 | unmet, pending |
-| Comparator trip error, dB (`comparator`) | schematic | 0.63 max | 0.16 | 0.97 | -0.22 | -0.47 | unmet, pending |
-| Comparator decision, ns (`comparator_cm`) | schematic | 1 max | 2.29 | 4.03 | 3.07 | 1.44 | unmet, pending |
-| Comparator wrong probes (`comparator_cm`) | schematic | 0 | 0 | 2 | 2 | 0 | unmet, pending |
-| Comparator offset, thn 0.1 V, mV (`comparator_cm`) | schematic | 10 max | 0.8 | 3.9 | -15.9 | 1.2 | unmet, pending |
-| Comparator offset, thp 1.0 V, mV (`comparator_cm`) | schematic | 10 max | -0.3 | -0.1 | -3.1 | -1.2 | met |
-| Comparator lv stress, V (`comparator_cm`) | schematic | 1.32 max | 1.249 | 1.122 | 1.160 | 1.379 | unmet, pending |
+| Comparator trip error, dB (`comparator`) | schematic | 0.63 max | 0.03 | 0.78 | 0.03 | -0.53 | unmet, pending |
+| Comparator decision, ns (`comparator_cm`) | schematic | 1 max | 0.34 | 0.62 | 0.67 | 0.21 | met |
+| Comparator wrong probes (`comparator_cm`) | schematic | 0 | 0 | 0 | 0 | 0 | met |
+| Comparator offset, thn 0.1 V, mV (`comparator_cm`) | schematic | 10 max | -0.80 | -0.80 | -0.05 | -0.93 | met |
+| Comparator offset, thp 1.0 V, mV (`comparator_cm`) | schematic | 10 max | -0.05 | -0.18 | -0.18 | -0.05 | met |
+| Comparator lv stress, V (`comparator_cm`) | schematic | 1.32 max | 1.220 | 1.123 | 1.160 | 1.300 | met |
 
 Mismatch rows, 30 fixed seeds at tt: detector offset 5.48 mV (6 mV at three
 sigma, met), DAC smallest step 0.52 LSB over all codes (met), comparator offset
-19.9 mV (10 mV at three sigma, unmet) and the spread of the four cells'
+-4.24 to 4.01 mV (mean and three sigma, 10 mV, met) and the spread of the four cells'
 currents up to 41.3 % on the extracted core (10 %, unmet).
 
 The drawn core alone (`signoff/legook_core.toml`, same run): DRC clean, LVS
@@ -154,15 +154,31 @@ the idle comparator too. Those blocks took two thirds of each time point. The
 DAC's two output currents and every node voltage come from an operating point
 of the whole circuit, the run must start within 5 mV of it at the bias nodes,
 and `tran` puts the left-out blocks' terminal voltages and DC power back from
-it. At tt `tran` read every figure as the whole circuit had, to the rounding of
-the tables above. `trim` integrates by the trapezoidal rule at 0.4 ps, which
+it. At every corner `tran` read every figure as the whole circuit had in the run
+of 9b1bb42, to the rounding of the tables above, except the DC power, which
+the rebuilt comparator's bias raised by 0.4 mW (at tt, before that rebuild,
+it read 105.9 mW either way). `trim` integrates by the trapezoidal rule at 0.4 ps, which
 agrees with gear at 0.2 ps within 0.001 dB at ss_hot. Gear at 0.4 ps, which
 `tran` still uses, reads the full-scale output 0.18 dB low at ss_hot and about
 0.07 dB low at tt, and 0.07 dB high at ff_cold against the trapezoidal rule,
 so the `tran` power rows err low at the weak corners. The failure note on the
 trim bench's settling gives the runs.
 
-CI_TIME_PARAGRAPH
+CI time. The whole CI of commit e5d2fdc (`.ci/run` on a clean clone with an
+empty HOME) took 31.7 minutes on six cores (`taskset -c 2-7`) while a two-core
+run used the other two, and that of commit d3cedcc took 29.6 minutes on all 8
+cores with nothing beside it. The commits between them took the idle
+comparator out of `loops` (12 minutes less at ss_hot), ran two of `trim`'s
+carrier runs side by side, and gave `sp` two resets a corner. Per bench, the run of e5d2fdc spent these minutes of job time over
+the corners and samples: `trim` 86 (more CPU, since two of its runs overlap),
+`tran` 22, `loops` 22, `comparator` 8, `comparator_cm` 7, `cell_balance` 7,
+`dac_codes` 5, `sp` 4, `dac_mismatch` 4, and 2 or less each for the rest. The
+run of 9b1bb42 had taken 68 minutes on 8 cores and 334 CPU minutes.
+On two cores (`taskset -c 0,1`) the whole CI of commit 37507a9 took 88.6
+minutes, with the six-core runs on the other cores for its first 75 minutes,
+inside the aim of 100. The commit after it changed only `sp`. There is little
+room left for the model's benches, and the last commit has not been timed on
+8 cores alone, so the CI-time item stays in `signoff/pending`.
 
 The operating point of the whole transmitter converges at some corners only by
 ngspice's transient fallback, which ramps the supplies as the start-up bench

@@ -4,7 +4,7 @@ The search trims the output until the detector and comparator say it has
 reached 3 dBm. The specification allows 1.5 dB of error after calibration at
 every corner, with the comparator's three-sigma offset counted before trim.
 We add the terms below worst case, each at its worst sign. Every figure comes
-from the whole CI run of commit CI_COMMIT (`signoff run signoff/legook.toml`,
+from the whole CI run of commit e5d2fdc (`signoff run signoff/legook.toml`,
 schematic netlists except `trim`, which runs the extracted core).
 
 | Term, dB (bench) | tt | ss_hot | ss_cold | ff_cold |
