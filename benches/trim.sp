@@ -30,8 +30,8 @@ Bcode1 code1_src 0 v = {vddl} * code_level(v(code), 2)
 Bcode0 code0_src 0 v = {vddl} * code_level(v(code), 1)
 
 .include $ROOT/benches/tx_options.inc
-* The carrier runs integrate by the trapezoidal rule, which takes about half the
-* points of gear at the same error control. Against gear at 0.4 ps, code 0 and
-* full scale at tt moved by 0.011 and 0.002 dB at 24 ns.
+* The carrier runs integrate by the trapezoidal rule at 0.4 ps, which agrees
+* with gear at 0.2 ps within 0.001 dB at ss_hot, where gear at 0.4 ps reads
+* full scale 0.18 dB low.
 .options method=trap
 .end
