@@ -32,10 +32,19 @@ tt: netlist
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-# measurement tests, then every sign-off configuration, whole
+# measurement tests, the drawn core's wide-metal spaces, then every sign-off
+# configuration, whole
 test: netlist
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) widespace
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
+
+# the kit's rules of space beside wide metal (M1.e, M1.f, Mn.e, Mn.f, TM2.bR),
+# which the kit's KLayout deck, as the sign-off runs it, misses where both sides
+# of a gap are wide
+.PHONY: widespace
+widespace: build/layout/legook_core.gds
+	$(KLAYOUT_PYTHON) -m legook.widespace $< --cell legook_core
 
 
 clean:

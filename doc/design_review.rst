@@ -333,6 +333,16 @@ no field solver is installed.
        until its edges are checked against a finer step at every corner, so
        its ON output reads low by as much.
      - The failure note on the trim bench's settling.
+   * - F14
+     - The Metal5 return under the output tree lay 0.5 um from the cells' C3
+       plates, both over 10 um wide, where the kit's rule Mn.f asks 0.6 um;
+       the sign-off's DRC did not report it (the kit's deck misses a gap
+       between two wide lines, for its rules M1.e, M1.f, Mn.e, Mn.f, TM2.bR).
+     - Moderate (layout rules)
+     - The plane's edge follows C3's position, 0.6 um below its plate.
+     - ``make widespace`` in ``make test`` (``legook/widespace.py``) and the
+       planted fault ``core_plane_mim_space``; the failure note on the wide
+       metal space.
    * - U1
      - Complementary lv input pairs on ``vddl`` leave a gap around the
        detector's level at ss_cold, and where both conduct the trip moves

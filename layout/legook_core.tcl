@@ -547,10 +547,13 @@ foreach side {-1 1} {
 
 # RETURN: Metal5 ground 5.65 um under every line. The output band meets the trunk's
 # plane, which narrows beside the decoupling MIMs' vcb and vcc_pa stacks and is
-# tied to the gnd strap; the input band meets the shunt MIM's plate.
-rect metal5 -72.0 38.1 72.0 56.9
-rect metal5 -3.5 56.9 3.5 $top_y
-foreach {low high} [list 56.9 [expr {$c3_y - 1.9}] [expr {$c3_y + 1.9}] [expr {$c4_y - 1.9}] [expr {$c4_y + 1.9}] $top_y] {
+# tied to the gnd strap; the input band meets the shunt MIM's plate. The plane
+# stops 0.6 um below C3's bottom plates (each plate runs 0.6 um past its MIM),
+# the space the kit's rule M5.f asks beside a line over 10 um wide.
+set plane_top [expr {$c3_y - $cap_decap / 2.0 - 0.6 - 0.6}]
+rect metal5 -72.0 38.1 72.0 $plane_top
+rect metal5 -3.5 $plane_top 3.5 $top_y
+foreach {low high} [list $plane_top [expr {$c3_y - 1.9}] [expr {$c3_y + 1.9}] [expr {$c4_y - 1.9}] [expr {$c4_y + 1.9}] $top_y] {
     rect metal5 -7.3 $low 7.3 $high
 }
 lassign $strap(gnd) s1 s2

@@ -186,15 +186,16 @@ does; signoff notes it for `sp` and `cell_balance`.
 
 ## Getting started
 
-The machine needs ngspice, xschem, Magic, KLayout's Python module (in
+The machine needs ngspice, xschem, Magic, `patch`, KLayout's Python module (in
 `$PYTHON_EXE`), the IHP SG13G2 PDK under `$PDK_ROOT` and the sign-off command
 `signoff`. The first command below installs the Python
 packages and runs the transmitter at typical, printing its figures. The second
 passes the tests: the measurement tests, the drawn core and its joined
-extraction, then `signoff run` whole on every configuration in `signoff/`.
+extraction, the core's wide-metal spaces, then `signoff run` whole on every
+configuration in `signoff/`.
 
 ```
-python3 -m pip install numpy scipy scikit-rf pytest && make tt
+python3 -m pip install numpy scipy scikit-rf pytest klayout && make tt
 make test
 ```
 
@@ -292,6 +293,15 @@ outside the core. `signoff/legook_core.toml` holds its DRC, LVS and the
 wiring capacitance of the two RF trees, and one planted layout fault, a missing
 via on a `vcb` track, which LVS catches.
 
+The sign-off's DRC runs the kit's KLayout deck, whose rules of space beside a
+wide line (M1.e, M1.f, Mn.e, Mn.f and TM2.bR; Mn.f asks 0.6 um beside a line
+over 10 um wide, over a run of more than 10 um) report nothing where both sides
+of a gap are wide: the deck measures each metal against its own wide part,
+whose edges shield the gap. `legook/widespace.py` stands in for these rules
+(`make widespace`, part of `make test`), and the planted fault
+`tests/faults/core_plane_mim_space.patch` (a 0.5 um space between the Metal5
+return and the cells' C3 plates) is caught by it in `tests/test_widespace.py`.
+
 ![legook_core](doc/legook_core.png)
 
 The picture is generated from the GDS by `layout/plot.py` (`make layout-png`).
@@ -357,10 +367,11 @@ signoff's own check holds it to the schematic and to Magic's capacitance.
 | `cells/` | xschem schematics of the leaf cells |
 | `spice/` | hand-written `legook_core` (driver and cells), top level `legook_tx` and the coil model |
 | `benches/` | ngspice decks of the transmitter and of each block |
-| `legook/` | measurements (envelope, eye, spectra, S-parameters, trim steps, loop gain, device stress) and the runners of the carrier benches without the DAC |
+| `legook/` | measurements (envelope, eye, spectra, S-parameters, trim steps, loop gain, device stress), the runners of the carrier benches without the DAC, and the core's wide-metal space check |
 | `tests/` | tests of the measurements, cases and planted faults |
 | `layout/` | Magic script of the drawn core, the kit cells it reads, and its picture |
 | `signoff/` | sign-off configurations, the locked rows and the pending list |
 
 Python packages: numpy, scipy and scikit-rf, all from PyPI as named in the
-specification.
+specification, and klayout for the layout's kit cells, picture and wide-metal
+space check.
