@@ -40,7 +40,7 @@ core in each run's netlist is the extraction with its lines. In the tables,
 "schematic" means schematic netlists alone.
 
 The figures below are from the whole CI run (`.ci/run` on a clean clone) of
-commit e5d2fdc. The `tran` bench sends the
+commit 839ae83. The `tran` bench sends the
 hardest cases of PRBS-7 at 4 Gb/s (the longest OFF run, a lone ON bit, the
 longest ON run, a lone OFF bit, alternating bits) after an 8 ns ON preamble in
 which the current loop settles under drive, with a -3 dBm carrier and the
@@ -130,7 +130,9 @@ currents up to 41.3 % on the extracted core (10 %, unmet).
 The drawn core alone (`signoff/legook_core.toml`, same run): DRC clean, LVS
 matched through the kit's KLayout deck (112 devices, the 14 lines among them,
 and 11 ports), 63,424 um2, 50.7 fF of wiring on the input tree and 71.0 fF on
-the output tree, and the planted layout fault caught by LVS.
+the output tree, and the planted layout fault caught by LVS. In the same run,
+`make widespace` found no space under the kit's rules of space beside a wide
+line (see Layout).
 
 The `tran` bench also prints the edge latency and skew, the `vcb` average
 current and the DC power per supply. The `trim` bench first reads the DAC's
@@ -164,8 +166,13 @@ agrees with gear at 0.2 ps within 0.001 dB at ss_hot. Gear at 0.4 ps, which
 so the `tran` power rows err low at the weak corners. The failure note on the
 trim bench's settling gives the runs.
 
-CI time. The whole CI of commit e5d2fdc (`.ci/run` on a clean clone with an
-empty HOME) took 31.7 minutes on six cores (`taskset -c 2-7`) while a two-core
+CI time. The whole CI of commit 839ae83 (`.ci/run` on a clean clone with an
+empty HOME) took 11.8 minutes on 8 cores with nothing beside it, and 46.3
+minutes on two cores (`taskset -c 0,1`) with nothing beside it; both runs gave
+the same figures in every row. In the 8-core run `trim` took 7 to 9 minutes a
+corner, against about 22 on the machine of the runs below, so the times of a
+commit differ by a factor of about 2.5 between machines. The whole CI of
+commit e5d2fdc took 31.7 minutes on six cores (`taskset -c 2-7`) while a two-core
 run used the other two, and that of commit d3cedcc took 29.6 minutes on all 8
 cores with nothing beside it. The commits between them took the idle
 comparator out of `loops` (12 minutes less at ss_hot), ran two of `trim`'s
@@ -176,9 +183,9 @@ the corners and samples: `trim` 86 (more CPU, since two of its runs overlap),
 run of 9b1bb42 had taken 68 minutes on 8 cores and 334 CPU minutes.
 On two cores (`taskset -c 0,1`) the whole CI of commit 37507a9 took 88.6
 minutes, with the six-core runs on the other cores for its first 75 minutes,
-inside the aim of 100. The commit after it changed only `sp`. There is little
-room left for the model's benches, and the last commit has not been timed on
-8 cores alone, so the CI-time item stays in `signoff/pending`.
+inside the aim of 100. The commit after it changed only `sp`. On the slower
+machine there is little room left for the model's benches, so the CI-time item
+stays in `signoff/pending`.
 
 The operating point of the whole transmitter converges at some corners only by
 ngspice's transient fallback, which ramps the supplies as the start-up bench
