@@ -66,6 +66,10 @@ def wide_spaces(layout, top, rules=RULES):
     """
     dbu = layout.dbu
     found = []
+    drawn = [name for name, layer in METALS.items()
+             if layout.find_layer(*layer) is not None and not top.bbox_per_layer(layout.find_layer(*layer)).empty()]
+    if not drawn:
+        raise ValueError(f"cell {top.name} has none of {', '.join(METALS)}")
     for rule, metal_name, space_um, wide_um, run_um in rules:
         index = layout.find_layer(*METALS[metal_name])
         if index is None:

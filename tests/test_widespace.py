@@ -58,6 +58,11 @@ def test_garbled_file_fails(tmp_path, capsys):
     assert "widespace failed" in capsys.readouterr().err
 
 
+def test_no_metal_fails(tmp_path, capsys):
+    assert main([str(write_gds(tmp_path / "top1.gds", [["TopMetal1", 0, 0, 20, 20]]))]) == 1
+    assert "none of Metal1" in capsys.readouterr().err
+
+
 def test_cell_choice(tmp_path):
     path = write_gds(tmp_path / "two.gds", CASES[0]["boxes"], cells=("other", "top"))
     with pytest.raises(ValueError, match="2 top cells"):

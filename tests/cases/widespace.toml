@@ -53,8 +53,8 @@ boxes = [["Metal5", 0, 0, 20, 20], ["Metal5", 0, 20.5, 20, 40]]
 spaces = [["M5.f", "Metal5", 0.5, 10, 20.25]]
 
 [[case]]
-name = "same shapes on TopMetal1, which the rules leave out"
-boxes = [["TopMetal1", 0, 0, 20, 20], ["TopMetal1", 4, 20.5, 16, 21.5]]
+name = "same shapes on TopMetal1, which the rules leave out, beside a Metal1 square"
+boxes = [["TopMetal1", 0, 0, 20, 20], ["TopMetal1", 4, 20.5, 16, 21.5], ["Metal1", 40, 0, 41, 1]]
 spaces = []
 
 [[case]]
