@@ -63,7 +63,7 @@ full-scale code.
 | Detector slope, mV/dB (`detector`) | schematic | 20 min | 25.9 | 24.6 | 26.1 | 27.1 | met |
 | Model against transistors, dB (model bench) | not built | 0.7 max |  |  |  |  | not built, pending |
 | Eye on the model, % (model bench, stretch) | not built | 70 min |  |  |  |  | not built |
-| Start-up, ns (`startup`) | extracted core | 500 max | 182 | 212 | 208 | 153 | met |
+| Start-up, ns (`startup`) | extracted core | 500 max | 182 | 213 | 208 | 153 | met |
 | Loop phase margin, deg (`loops`) | extracted core | 45 min | 77.2 | 77.8 | 80.4 | 69.7 | met |
 
 The row `pout_lines` holds the same ON output at ss_cold, the weakest corner,
@@ -91,7 +91,7 @@ Our own rows, from the architecture's budgets and the design review:
 | Eye opening, % (`tran`) | extracted core | 70 min | 89.6 | 76.8 | 86.8 | 90.8 | met |
 | Pulse shrink, ps (`tran`) | extracted core | -30 to 30 | 11 | 43 | 7 | 16 | unmet, pending |
 | Lone ON bit, % of ON (`tran`) | extracted core | 90 min | 114 | 100 | 117 | 112 | met |
-| Overshoot, dB (`tran`) | extracted core | 0.5 max | 1.25 | 1.21 | 1.63 | 1.18 | unmet, pending |
+| Overshoot, dB (`tran`) | extracted core | 0.5 max | 1.26 | 1.21 | 1.63 | 1.18 | unmet, pending |
 | CB base kick, mV (`tran`) | extracted core | 50 max | 118 | 130 | 145 | 94 | unmet, pending |
 | OFF level, dBm (`tran`) | extracted core | -27 max | -29.1 | -29.1 | -29.8 | -31.4 | met |
 | `vcb` droop, mV (`tran`) | extracted core | 50 max | 18.1 | 19.2 | 15.1 | 14.4 | met |
@@ -108,7 +108,7 @@ Our own rows, from the architecture's budgets and the design review:
 | Output at code 0, dBm (`trim`) | extracted core | 1.5 max | 0.71 | -0.83 | -3.03 | 0.54 | met |
 | Step near 3 dBm, dB (`trim`) | extracted core | 0.5 max | 0.36 | 0.35 | 0.37 | 0.32 | met |
 | `vcb` follower current, mA (`trim`) | extracted core | 0 min | 1.14 | 1.07 | 1.05 | 1.25 | met |
-| Driver base current, uA (`trim`) | extracted core | 0 min | 25.3 | 58.9 | 17.4 | 8.6 | met |
+| Driver base current, uA (`trim`) | extracted core | 0 min | 25.0 | 58.9 | 17.4 | 9.6 | met |
 | DAC smallest step, LSB (`dac_codes`) | schematic | 0 min | 0.58 | 0.59 | 0.58 | 0.57 | met |
 | DAC largest step, dB (`dac_codes`) | schematic | 0.35 max | 0.30 | 0.29 | 0.30 | 0.31 | met |
 | DAC settling after a code step, ns (`dac_codes`) | schematic | 80 max | 55 | 64 | 55 | 50 | met |

@@ -19,7 +19,13 @@ Fix: the plane's top edge follows C3's position, 0.6 um below its bottom plate.
 The plane moves 0.1 um; the extracted wiring of the two RF trees reads 50.7 fF
 and 71.0 fF as before (the `wiring` bench's command on the extracted core),
 and the largest change of one extracted capacitor is 0.2 % (a ground
-capacitance of the output tree).
+capacitance of the output tree). Against the drawing before, run by run at one
+corner each, the driver's base current at full scale under drive moved from
+8.60 to 9.60 uA at ff_cold (`trim`), the overshoot at tt from 1.254 to
+1.257 dB (`tran`) and the start-up at ss_hot from 212.3 to 212.8 ns
+(`startup`), all on the extracted core; at tt the base current read 25.0 uA
+in CI against 25.3 before. The other figures of the CI run read as before to
+the README's rounding.
 
 Guard: `legook/widespace.py` checks, in `make test`, the kit's rules of space
 beside a wide line (M1.e, M1.f, Mn.e, Mn.f, TM2.bR), whose checks in the deck

@@ -2,7 +2,7 @@
 
 The DAC's exponential converter is self-biased, so it has a second DC
 solution with no current, and a start-up path takes it out of that state at
-power-up (`startup` settles within 212 ns at every corner). Since the
+power-up (`startup` settles within 213 ns at every corner). Since the
 comparator was rebuilt on `vcc`, Newton at ss_hot lands in that state in three
 places where it did not before:
 
