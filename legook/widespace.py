@@ -66,9 +66,8 @@ def wide_spaces(layout, top, rules=RULES):
     """
     dbu = layout.dbu
     found = []
-    drawn = [name for name, layer in METALS.items()
-             if layout.find_layer(*layer) is not None and not top.bbox_per_layer(layout.find_layer(*layer)).empty()]
-    if not drawn:
+    indices = [layout.find_layer(*layer) for layer in METALS.values()]
+    if all(index is None or top.bbox_per_layer(index).empty() for index in indices):
         raise ValueError(f"cell {top.name} has none of {', '.join(METALS)}")
     for rule, metal_name, space_um, wide_um, run_um in rules:
         index = layout.find_layer(*METALS[metal_name])
@@ -115,7 +114,7 @@ def main(argv=None):
         return 1
     asks = {rule: (space, wide) for rule, _, space, wide, _ in RULES}
     for rule, metal, gap, x, y, length in found:
-        space, wide = asks.get(rule, (None, None))
+        space, wide = asks[rule]
         print(f"{top.name}: {rule} {metal}: {gap:.3f} um beside a line over {wide:g} um wide, "
               f"run {length:.2f} um, at ({x:.3f}, {y:.3f}); the rule asks {space:.2f} um")
     print(f"wide_space_errors = {len(found)}")

@@ -1,4 +1,3 @@
-import os
 import pathlib
 import shutil
 import subprocess
@@ -78,17 +77,15 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 def test_planted_fault_is_found(tmp_path):
     """The core drawn from a patched copy of its script shows the four spaces the patch makes."""
-    for tool in ("magic", "patch"):
+    for tool in ("make", "magic", "patch"):
         assert shutil.which(tool), f"missing tool: {tool}"
     shutil.copytree(ROOT / "layout", tmp_path / "layout")
     subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / "tests" / "faults" / "core_plane_mim_space.patch")],
                    cwd=tmp_path, check=True)
-    rcfile = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc")
-    out = tmp_path / "build" / "legook_core.gds"
-    out.parent.mkdir()
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, "layout/legook_core.tcl", str(out)],
-                   cwd=tmp_path, stdin=subprocess.DEVNULL, stdout=subprocess.DEVNULL, check=True, timeout=300)
-    layout, top = read_top(str(out), "legook_core")
+    # the project's own layout rule, run in the copy
+    subprocess.run(["make", "-s", "-f", str(ROOT / "Makefile"), "build/layout/legook_core.gds"],
+                   cwd=tmp_path, stdout=subprocess.DEVNULL, check=True, timeout=300)
+    layout, top = read_top(str(tmp_path / "build" / "layout" / "legook_core.gds"), "legook_core")
     found = wide_spaces(layout, top)
     assert [(rule, round(gap, 3)) for rule, _, gap, *_ in found] == [("M5.f", 0.5)] * 4
     assert sorted(round(x, 2) for _, _, _, x, _, _ in found) == [-66.45, -26.5, 26.5, 66.45]
